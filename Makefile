@@ -1,15 +1,16 @@
 # Venquad build, tests and sign-off
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := opamp bias trimdrv tgate
+LEAVES := opamp bias trimdrv tgate_lowq tgate_hiq
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup all netlists sections check-sections test response signoff ci clean
+.PHONY: setup all netlists sections check-sections fit gds rules test response signoff crossings ci clean
 
-all: netlists check-sections
+all: netlists check-sections gds
 
 # Python packages the project imports
 setup:
@@ -30,7 +31,21 @@ sections:
 check-sections:
 	$(PYTHON) design/sections.py --check
 
-test: setup all
+# resistor corrections from the transistor-level sections at typ (outside CI)
+fit: setup netlists
+	$(PYTHON) design/fit_sections.py
+
+# section_hiq drawn from the design values, and our own rules measured on it
+gds: build/gds/section_hiq.gds
+
+build/gds/section_hiq.gds: $(NETLISTS) layout/section_hiq.py layout/hiq_opamp.py layout/hiq_resistors.py \
+		layout/hiq_capacitors.py design/sections.json
+	$(KLAYOUT_PYTHON) layout/section_hiq.py
+
+rules: gds
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/section_hiq.gds
+
+test: setup all rules
 	$(PYTHON) -m pytest -q tests
 
 # the main job: the filter's response at the typical corner
@@ -41,6 +56,10 @@ signoff: setup all
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# each block's shortest bench at the crossings that the sign-off corners leave out (outside CI)
+crossings: setup all
+	$(PYTHON) benches/crossings.py
 
 # what CI runs: the tests, then every sign-off configuration whole
 ci: test signoff

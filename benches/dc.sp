@@ -22,15 +22,20 @@ Cload vout vss 5p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vout vref vdd#branch
+save vout vref vdd vdd#branch xdut.ib_a xdut.ib_b
 tran 1u 1.2m 0 2u
 let vos = v(vout) - v(vref)
 meas tran offset_avg avg vos from=1.0m to=1.2m
 meas tran idd_avg avg vdd#branch from=1.0m to=1.2m
 let offset_mv = 1000*offset_avg
 let idd_ua = -1e6*idd_avg
-if idd_ua < 1
-  echo "error: the filter draws no current, the bias did not start"
+* live bias: each op-amp's ib diode conducts
+let vsg_a_t = v(vdd) - v(xdut.ib_a)
+let vsg_b_t = v(vdd) - v(xdut.ib_b)
+meas tran vsg_a find vsg_a_t at=1.2m
+meas tran vsg_b find vsg_b_t at=1.2m
+if vsg_a < 0.5 | vsg_a > 1.6 | vsg_b < 0.5 | vsg_b > 1.6
+  echo "error: the bias is not live (vsg_a $&vsg_a, vsg_b $&vsg_b)"
   quit 1
 end
 print offset_mv idd_ua

@@ -21,8 +21,17 @@ Cload vout vss 5p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vout vref in_source
+save vout vref in_source vdd xdut.ib_a xdut.ib_b
 tran 0.5u 1.2m 0 1u
+* live bias: each op-amp's ib diode conducts
+let vsg_a_t = v(vdd) - v(xdut.ib_a)
+let vsg_b_t = v(vdd) - v(xdut.ib_b)
+meas tran vsg_a find vsg_a_t at=1.2m
+meas tran vsg_b find vsg_b_t at=1.2m
+if vsg_a < 0.5 | vsg_a > 1.6 | vsg_b < 0.5 | vsg_b > 1.6
+  echo "error: the bias is not live (vsg_a $&vsg_a, vsg_b $&vsg_b)"
+  quit 1
+end
 let vout_ref = v(vout) - v(vref)
 let vin_ref = v(in_source) - v(vref)
 wrdata step.txt vin_ref vout_ref

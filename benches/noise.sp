@@ -16,12 +16,16 @@ Rtrim0 vss trim0 1k
 
 Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
 Cload vout vss 5p
+.nodeset v(xdut.xbias.vbn)=0.9 v(xdut.xbias.vbp)={vdd-1.1}
 
 .control
 set num_threads=1
 op
-if -i(Vdd) < 1e-6
-  echo "error: the operating point has no bias current"
+* live bias: each op-amp's ib diode conducts
+let vsg_a = v(vdd) - v(xdut.ib_a)
+let vsg_b = v(vdd) - v(xdut.ib_b)
+if vsg_a < 0.5 | vsg_a > 1.6 | vsg_b < 0.5 | vsg_b > 1.6
+  echo "error: the bias is not live (vsg_a $&vsg_a, vsg_b $&vsg_b)"
   quit 1
 end
 noise v(vout) Vin dec 50 10 20k

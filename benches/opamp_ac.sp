@@ -1,4 +1,4 @@
-Venquad op-amp open loop, follower broken at DC by 1 GH and 1 F, fed by the bias
+Venquad op-amp open loop with section B's loads, follower broken at DC by 1 GH and 1 F, fed by the bias
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 Vref ref_source 0 {vdd/2}
@@ -9,8 +9,10 @@ Xamp inp inn out ib vdd vss opamp
 Lbreak out inn 1G
 Cbreak inn drive 1
 Vac drive ref_source dc 0 ac 1
-Cload out ref_source 5p
-Rload out ref_source 78k
+
+* R2B to X, and C2B, the ADC and the wire on out
+Rload out ref_source 339k
+Cload out ref_source 7.6p
 
 * the spare bias output loaded as in the filter
 Xspare spare_in spare_inn spare_out ib_spare vdd vss opamp
@@ -30,6 +32,11 @@ let magnitude = db(loop)
 meas ac a0_db find magnitude at=1
 meas ac at100k find magnitude at=100e3
 let gbw_mhz = 0.1*10^(at100k/20)
+
+* input capacitance at inn from the current that the 1 F feeds it
+let admittance = -i(Vac)/v(inn)
+let capacitance_pf = 1e12*imag(admittance)/(2*pi*frequency)
+meas ac cin_pf find capacitance_pf at=1e6
 print a0_db gbw_mhz
 .endc
 .end

@@ -1,12 +1,14 @@
-"""Response bench: trim search at 27 C and 3.3 V, then edge, ripple and attenuation.
+"""Response bench: trim search at 27 C and 3.3 V, then edge, ripple, attenuation and section poles.
 
-Run by signoff as a command bench. The search measures the edge at all 16
-codes, checks that every step lowers it by about what R(code) predicts, and
-takes the code nearest 20.06 kHz. A second ngspice run (same header, so the
-same mismatch draw) repeats that code at 27 C and 3.3 V, and fails if its
-edge moved, before it measures at the supply and temperature of the run.
+Run by signoff as a command bench. The search measures the edge and both
+sections' pole pairs at all 16 codes, checks that every step lowers the edge by
+about what R(code) predicts, and takes the code nearest 20.06 kHz. A second
+ngspice run (same header, so the same mismatch draw) repeats that code at 27 C
+and 3.3 V, and fails if its edge moved, before it measures at the supply and
+temperature of the run.
 """
 
+import json
 import os
 import pathlib
 import subprocess
@@ -18,6 +20,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
+from measure.poles import dominant_pair  # noqa: E402
 from measure.response import attenuation_db, edge_hz, ripple_db  # noqa: E402
 from measure.table import read_complex  # noqa: E402
 from measure.trim import step_ratios  # noqa: E402
@@ -26,8 +29,18 @@ TARGET_HZ = 20.06e3
 SEARCH_VDD = 3.3
 SEARCH_TEMP = 27
 CODES = range(16)
-BASE_UNITS = 30
 REPEAT_TOLERANCE = 1e-5
+
+# codes that the corners may use: one to spare at each end
+USED_CODES = range(1, 15)
+
+# sweeps: the search edge, the rows, the pole fit
+SEARCH_SWEEP = "dec 400 10k 40k"
+FINAL_SWEEP = "dec 400 10 100k"
+FIT_SWEEP = "dec 50 200 200k"
+
+# live bias: source-gate voltage of each op-amp's ib diode
+LIVE_VSG = (0.5, 1.6)
 
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 
@@ -54,6 +67,8 @@ Rtrim0 trim0_source trim0 1k
 Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
 Cload vout vss 5p
 
+.nodeset v(xdut.xbias.vbn)={vbn} v(xdut.xbias.vbp)={vbp}
+
 .control
 set num_threads=1
 {steps}
@@ -66,28 +81,31 @@ class BenchError(RuntimeError):
     pass
 
 
-def code_step(name, code, vdd, temp, sweep):
-    """Control lines that set one code, supply and temperature, then run AC into NAME.txt."""
+def code_step(name, code, vdd, temp, sweeps):
+    """Control lines that set one code, supply and temperature, check the bias and run each sweep."""
     lines = [f"option temp={temp}", f"alter Vdd dc={vdd}", f"alter Vref dc={vdd / 2}", f"alter Vin dc={vdd / 2}"]
     for bit in range(4):
         level = vdd if (code >> bit) & 1 else 0
         lines.append(f"alter Vtrim{bit} dc={level}")
     lines += [
         "op",
-        "if -i(Vdd) < 1e-6",
-        f"  echo \"error: no bias current at code {code}, {vdd} V, {temp} C\"",
+        "let vsg_a = v(vdd) - v(xdut.ib_a)",
+        "let vsg_b = v(vdd) - v(xdut.ib_b)",
+        f"if vsg_a < {LIVE_VSG[0]} | vsg_a > {LIVE_VSG[1]} | vsg_b < {LIVE_VSG[0]} | vsg_b > {LIVE_VSG[1]}",
+        f"  echo \"error: bias not live at code {code}, {vdd} V, {temp} C: vsg_a $&vsg_a vsg_b $&vsg_b\"",
         "  quit 1",
         "end",
-        f"ac {sweep}",
-        f"wrdata {name}.txt v(vout)",
         "setplot const",
     ]
+    for suffix, (sweep, vectors) in sweeps.items():
+        lines += [f"ac {sweep}", f"wrdata {name}_{suffix}.txt {vectors}", "setplot const"]
     return "\n".join(lines)
 
 
-def simulate(folder, title, steps, environment):
+def simulate(folder, title, steps, environment, vdd):
     deck = DECK.format(title=title, header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
-                       root=ROOT, vdd=SEARCH_VDD, half=SEARCH_VDD / 2, steps="\n".join(steps))
+                       root=ROOT, vdd=SEARCH_VDD, half=SEARCH_VDD / 2, steps="\n".join(steps),
+                       vbn=0.9, vbp=vdd - 1.1)
     path = folder / f"{title}.sp"
     path.write_text(deck)
     run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
@@ -102,6 +120,16 @@ def gain_db(folder, name):
     return freq, 20 * np.log10(np.abs(data["vout"]))
 
 
+def section_pairs(folder, name):
+    """(f0, Q, DC gain) of section A (mid over the source) and section B (vout over mid)."""
+    freq, data = read_complex(folder / f"{name}.txt", ["mid", "vout"])
+    return dominant_pair(freq, data["mid"]), dominant_pair(freq, data["vout"] / data["mid"])
+
+
+def spread_pct(values):
+    return 100 * (max(values) / min(values) - 1)
+
+
 def main():
     environment = dict(os.environ)
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
@@ -113,42 +141,58 @@ def main():
         "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {pdk / name}.osdi\n" for name in OSDI))
     vdd = float(environment["SIGNOFF_VDD"])
     temp = float(environment["SIGNOFF_TEMP"])
+    design = json.loads((ROOT / "design" / "sections.json").read_text())
+    base_units = design["trim"]["base_units"]
+    q_design = {name: design["sections"][name]["q"] for name in ("lowq", "hiq")}
 
     # search at 27 C and 3.3 V, all codes and the first again
-    search = "dec 50 12k 35k"
+    search = {"edge": (SEARCH_SWEEP, "v(vout)"), "fit": (FIT_SWEEP, "v(xdut.mid) v(vout)")}
     order = list(CODES) + [CODES[0]]
     steps = [code_step(f"search_{index}", code, SEARCH_VDD, SEARCH_TEMP, search) for index, code in enumerate(order)]
-    simulate(folder, "search", steps, environment)
-    edges = [edge_hz(*gain_db(folder, f"search_{index}")) for index in range(len(order))]
+    simulate(folder, "search", steps, environment, SEARCH_VDD)
+    edges = [edge_hz(*gain_db(folder, f"search_{index}_edge")) for index in range(len(order))]
     if abs(edges[-1] / edges[0] - 1) > REPEAT_TOLERANCE:
         raise BenchError(f"code {order[0]} gave {edges[0]:.2f} Hz, then {edges[-1]:.2f} Hz when repeated: "
                          "the mismatch draw changed during the search")
     edges = edges[:-1]
+    pairs = [section_pairs(folder, f"search_{code}_fit") for code in CODES]
     chosen = min(CODES, key=lambda code: abs(edges[code] - TARGET_HZ))
 
     # chosen code again in a fresh run, then at the run's own supply and temperature
-    steps = [code_step("repeat", chosen, SEARCH_VDD, SEARCH_TEMP, search),
-             code_step("final", chosen, vdd, temp, "dec 50 10 100k")]
-    simulate(folder, "measure", steps, environment)
-    repeat = edge_hz(*gain_db(folder, "repeat"))
+    steps = [code_step("repeat", chosen, SEARCH_VDD, SEARCH_TEMP, {"edge": search["edge"]}),
+             code_step("final", chosen, vdd, temp,
+                       {"edge": (FINAL_SWEEP, "v(vout)"), "fit": (FIT_SWEEP, "v(xdut.mid) v(vout)")})]
+    simulate(folder, "measure", steps, environment, vdd)
+    repeat = edge_hz(*gain_db(folder, "repeat_edge"))
     if abs(repeat / edges[chosen] - 1) > REPEAT_TOLERANCE:
         raise BenchError(f"code {chosen} gave {edges[chosen]:.2f} Hz in the search and {repeat:.2f} Hz "
                          "in the measuring run: the two runs do not simulate the same sample")
-    freq, gain = gain_db(folder, "final")
+    freq, gain = gain_db(folder, "final_edge")
     edge = edge_hz(freq, gain)
+    (f0_a, q_a, _), (f0_b, q_b, _) = section_pairs(folder, "final_fit")
 
     print(f"trim_code = {chosen}")
     print(f"search_edge_khz = {edges[chosen] / 1e3:.4f}")
-    ratios = step_ratios(edges, BASE_UNITS)
+    ratios = step_ratios(edges, base_units)
     print(f"trim_step_error_pct = {max(abs(ratio - 1) for ratio in ratios) * 100:.2f}")
     print(f"trim_step_ratio_min = {min(ratios):.3f}")
     print(f"trim_step_ratio_max = {max(ratios):.3f}")
+    split = [pairs[code][0][0] / pairs[code][1][0] for code in USED_CODES]
+    print(f"trim_f0_split_pct = {spread_pct(split):.3f}")
+    print(f"trim_q_move_pct = {max(spread_pct([pairs[code][k][1] for code in USED_CODES]) for k in (0, 1)):.3f}")
     print(f"edge_khz = {edge / 1e3:.4f}")
     print(f"ripple_db = {ripple_db(freq, gain, edge):.4f}")
     print(f"atten60_db = {attenuation_db(freq, gain):.3f}")
     print(f"dc_gain_db = {gain[0]:.4f}")
-    (folder / "search_edges.txt").write_text(
-        "".join(f"{code} {edges[code]:.3f}\n" for code in CODES))
+    print(f"f0_a_khz = {f0_a / 1e3:.4f}")
+    print(f"q_a = {q_a:.4f}")
+    print(f"f0_b_khz = {f0_b / 1e3:.4f}")
+    print(f"q_b = {q_b:.4f}")
+    q_errors = [100 * (q_a / q_design["lowq"] - 1), 100 * (q_b / q_design["hiq"] - 1)]
+    print(f"q_error_pct = {max(abs(error) for error in q_errors):.3f}")
+    (folder / "search_codes.txt").write_text("code edge_hz f0_a_hz q_a f0_b_hz q_b\n" + "".join(
+        f"{code} {edges[code]:.3f} {pairs[code][0][0]:.3f} {pairs[code][0][1]:.5f} "
+        f"{pairs[code][1][0]:.3f} {pairs[code][1][1]:.5f}\n" for code in CODES))
 
 
 if __name__ == "__main__":

@@ -33,7 +33,7 @@ def instances(path):
             yield line.split()
 
 
-@pytest.mark.parametrize("name", ["opamp", "bias", "trimdrv", "tgate"])
+@pytest.mark.parametrize("name", ["opamp", "bias", "trimdrv", "tgate_lowq", "tgate_hiq"])
 def test_leaf_cells_hold_only_kit_devices(name):
     netlist = ROOT / "build" / "cells" / f"{name}.spice"
     if not netlist.exists():
@@ -55,7 +55,7 @@ def test_sections_wire_trim_bits_in_order():
     for name in ("section_lowq", "section_hiq"):
         text = (ROOT / "cells" / f"{name}.spice").read_text()
         for bit in range(4):
-            switches = re.findall(rf"^XS\w+_{bit} \S+ \S+ (\S+) (\S+) vdd vss tgate$", text, re.M)
+            switches = re.findall(rf"^XS\w+_{bit} \S+ \S+ (\S+) (\S+) vdd vss tgate_\w+$", text, re.M)
             assert len(switches) == 3
             assert all(pair == (f"t{bit}", f"tb{bit}") for pair in switches)
 
@@ -74,3 +74,48 @@ def test_rppd_is_not_silent_in_noise(tmp_path):
     expected = (4 * 1.380649e-23 * 300.15 * ohms) ** 0.5
     assert 2000 < ohms < 2500
     assert density == pytest.approx(expected, rel=0.05)
+
+
+def chain(text, name):
+    """Units and switches of one resistor in netlist order: ('r', a, b) or ('s', bit, a, b)."""
+    items = []
+    for line in text.splitlines():
+        unit = re.match(rf"^XR{name}_\S+ (\S+) (\S+) vss rppd ", line)
+        switch = re.match(rf"^XS{name}_(\d) (\S+) (\S+) t\d tb\d vdd vss tgate_\w+$", line)
+        if unit:
+            items.append(("r", unit.group(1), unit.group(2)))
+        elif switch:
+            items.append(("s", int(switch.group(1)), switch.group(2), switch.group(3)))
+    return items
+
+
+def units_between(items, start, end):
+    """Series units on the path from start to end through the units alone, or None."""
+    edges = {}
+    for item in items:
+        if item[0] == "r":
+            edges.setdefault(item[1], []).append(item[2])
+            edges.setdefault(item[2], []).append(item[1])
+    distance = {start: 0}
+    frontier = [start]
+    while frontier:
+        node = frontier.pop(0)
+        for other in edges.get(node, []):
+            if other not in distance:
+                distance[other] = distance[node] + 1
+                frontier.append(other)
+    return distance.get(end)
+
+
+@pytest.mark.parametrize("section", ["section_lowq", "section_hiq"])
+def test_segments_sit_at_x_with_the_smallest_nearest(section):
+    text = (ROOT / "cells" / f"{section}.spice").read_text()
+    for name in ("r1", "r2", "r3"):
+        switches = {item[1]: item[2:] for item in chain(text, name) if item[0] == "s"}
+        assert sorted(switches) == [0, 1, 2, 3]
+        # bit 0 touches x, and each segment spans 2^bit units
+        assert "x" in switches[0]
+        for bit, (a, b) in switches.items():
+            assert units_between(chain(text, name), a, b) == 2 ** bit, (name, bit)
+        for bit in (1, 2, 3):
+            assert set(switches[bit]) & set(switches[bit - 1]), (name, bit)

@@ -148,4 +148,32 @@ def test_generated_units_give_the_design_values():
         section = values["sections"][name]
         for resistor, unit in section["units"].items():
             wanted = section["predistorted_ohm"][resistor] - (1e3 if (name, resistor) == ("lowq", "r1") else 0)
-            assert unit["unit_ohm"] * 36.37 == pytest.approx(wanted, rel=2e-3)
+            units = values["trim"]["base_units"] + values["trim"]["code_centre"]
+            assert unit["unit_ohm"] * units == pytest.approx(wanted, rel=2e-3)
+
+
+def test_mim_total_is_counted_and_held_to_its_budget():
+    values = json.loads((ROOT / "design" / "sections.json").read_text())
+    unit = values["sections"]["hiq"]["cap_side_um"] ** 2
+    sections_only = sum((section["c1_units"] + section["c2_units"]) * unit for section in values["sections"].values())
+    assert values["mim_um2"] > sections_only
+    assert values["mim_um2"] <= 169500
+
+
+def test_design_fails_above_the_mim_budget(monkeypatch):
+    import sections
+    monkeypatch.setitem(sections.CAP_UNITS, "hiq", (260, 3))
+    with pytest.raises(sections.DesignError, match="budget"):
+        sections.design()
+
+
+def test_opamp_mim_reads_every_cc_device(tmp_path):
+    import sections
+    schematic = tmp_path / "opamp.sch"
+    schematic.write_text(
+        "C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC1 model=cap_cmim w=40e-6 l=50e-6 m=1 spiceprefix=X}\n"
+        "C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC2 model=cap_cmim w=50e-6 l=40e-6 m=2 spiceprefix=X}\n")
+    assert sections.opamp_mim_um2(schematic) == pytest.approx(6000)
+    schematic.write_text("C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CC1 model=cap_cmim w=abc l=50e-6}\n")
+    with pytest.raises(sections.DesignError):
+        sections.opamp_mim_um2(schematic)

@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError  # noqa: E402
 from measure.loop import margins, tian  # noqa: E402
+from measure.poles import dominant_pair  # noqa: E402
 from measure.response import attenuation_db, edge_hz, ripple_db  # noqa: E402
 from measure.spectrum import thd_db  # noqa: E402
 from measure.table import read_complex, read_real  # noqa: E402
@@ -38,6 +39,25 @@ def test_ideal_chebyshev_gives_its_known_figures():
     assert edge == pytest.approx(19.99e3, rel=2e-3)
     assert ripple_db(FREQ, gain, edge) == pytest.approx(0.50, abs=0.01)
     assert attenuation_db(FREQ, gain) == pytest.approx(46.1, abs=0.1)
+
+
+def bench_grid(start, stop, per_decade):
+    """The frequencies of ngspice's 'ac dec N start stop'."""
+    count = int(np.floor(per_decade * np.log10(stop / start) + 1e-9)) + 1
+    return start * 10 ** (np.arange(count) / per_decade)
+
+
+@pytest.mark.parametrize("scale", [0.8, 0.97, 1.0, 1.031, 1.25])
+def test_edge_on_the_bench_grids_is_within_half_a_permille(scale):
+    # exact edge by bisection on the continuous response, then the bench's two sweeps
+    low, high = 19e3 * scale, 21e3 * scale
+    for _ in range(80):
+        middle = (low + high) / 2
+        low, high = (middle, high) if chebyshev_db(np.array([middle / scale]))[0] > -0.5 else (low, middle)
+    exact = (low + high) / 2
+    for start, stop in ((10e3, 40e3), (10.0, 100e3)):
+        freq = bench_grid(start, stop, 400)
+        assert edge_hz(freq, chebyshev_db(freq / scale)) == pytest.approx(exact, rel=5e-4)
 
 
 def test_edge_is_the_last_crossing_not_the_valley():
@@ -75,6 +95,59 @@ def test_ripple_takes_the_spread_in_either_order():
 
 def test_attenuation_has_the_right_sign():
     assert attenuation_db(FREQ, chebyshev_db(FREQ) - 6) == pytest.approx(52.1, abs=0.1)
+
+
+# poles
+
+def section(freq, f0, q, gain, extra=()):
+    s = 2j * np.pi * np.asarray(freq)
+    w0 = 2 * np.pi * f0
+    response = gain * w0 ** 2 / (s * s + s * w0 / q + w0 ** 2)
+    for pole in extra:
+        response = response / (1 + s / (2 * np.pi * pole))
+    return response
+
+
+FIT_FREQ = np.logspace(np.log10(200), np.log10(200e3), 151)
+
+
+@pytest.mark.parametrize("f0, q", [(20.63e3, 2.94), (11.94e3, 0.705), (11.94e3, 2.94), (20.63e3, 0.705)])
+def test_pole_pair_of_a_biquad_with_parasitic_poles(f0, q):
+    response = section(FIT_FREQ, f0, q, -0.944, extra=(1.5e6, 4e6))
+    found = dominant_pair(FIT_FREQ, response)
+    assert found == pytest.approx((f0, q, -0.944), rel=1e-5)
+
+
+def test_pole_fit_catches_one_percent_of_q():
+    plain = dominant_pair(FIT_FREQ, section(FIT_FREQ, 20.63e3, 2.94, -1, extra=(1e6,)))
+    raised = dominant_pair(FIT_FREQ, section(FIT_FREQ, 20.63e3, 2.94 * 1.01, -1, extra=(1e6,)))
+    assert raised[1] / plain[1] == pytest.approx(1.01, rel=1e-5)
+
+
+def test_pole_fit_is_not_fooled_by_extra_phase():
+    # a 300 kHz pole adds phase near f0 that a plain biquad fit reads as Q
+    response = section(FIT_FREQ, 20.63e3, 2.94, -1, extra=(300e3,))
+    assert dominant_pair(FIT_FREQ, response)[1] == pytest.approx(2.94, rel=1e-5)
+    s = 2j * np.pi * FIT_FREQ
+    biquad_only = np.linalg.lstsq(np.array([np.ones_like(s), -response * s, -response * s * s]).T,
+                                  response, rcond=None)[0]
+    w0 = np.sqrt(1 / biquad_only[2].real)
+    assert abs(w0 / biquad_only[1].real / 2.94 - 1) > 0.01
+
+
+def test_pole_fit_rejects_garbled_input():
+    response = section(FIT_FREQ, 20.63e3, 2.94, -1)
+    with pytest.raises(MeasureError):
+        dominant_pair(FIT_FREQ[:-1], response)
+    garbled = response.copy()
+    garbled[40] = np.nan
+    with pytest.raises(MeasureError):
+        dominant_pair(FIT_FREQ, garbled)
+    with pytest.raises(MeasureError):
+        dominant_pair(FIT_FREQ[::-1], response)
+    noise = np.random.default_rng(7).normal(size=FIT_FREQ.size) * (1 + 1j)
+    with pytest.raises(MeasureError):
+        dominant_pair(FIT_FREQ, noise)
 
 
 # timing

@@ -12,7 +12,7 @@ C {devices/iopin.sym} -200 40 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -200 70 0 0 {name=p6 lab=vss}
 T {worst case is ss, 3.0 V, 105 C, not the cold slow corner} 0 -200 0 0 0.2 0.2 {}
 T {n side, low node voltages} 0 -160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=84u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=5.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 20 -30 20 -80 {lab=a}
 N 20 30 20 80 {lab=b}
 N 20 0 60 0 {lab=vss}
@@ -23,7 +23,8 @@ C {devices/lab_pin.sym} 60 0 2 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l4 lab=tb}
 T {p side, high node voltages} 240 -160 0 0 0.2 0.2 {}
 T {off leakage to vdd is mostly p side GIDL, about 6 pA per um at ff, 105 C, node 0.7 V} 0 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M2 l=0.40u w=252u ng=28 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {a sixteenth of the first switch: smaller steps of Q and f0 with the code, at 0.14 % of edge drift} 0 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M2 l=0.40u w=15.75u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 280 -30 280 -80 {lab=a}
 N 280 30 280 80 {lab=b}
 N 280 0 320 0 {lab=vdd}

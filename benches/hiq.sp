@@ -1,0 +1,53 @@
+Venquad section B alone: peak gain, driven through 100 ohm and loaded by the ADC
+.include cells/section_hiq.spice
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vref ref_source 0 {vdd/2}
+Rref ref_source vref 100
+Vin in_source 0 dc {vdd/2} ac 1
+Rin in_source in 100
+
+* code 6 (0110), as the trim search picks at typ
+Rtrim3 vss trim3 1k
+Rtrim2 vdd trim2 1k
+Rtrim1 vdd trim1 1k
+Rtrim0 vss trim0 1k
+
+Xbias ib_a ib_b vdd vss bias
+Xtrim trim3 trim2 trim1 trim0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss trimdrv
+Xhiq in out vref ib_b t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss section_hiq
+Cload out vss 5p
+Cwire_ib_a ib_a vss 100f
+Cwire_t3 t3 vss 200f
+Cwire_t2 t2 vss 200f
+Cwire_t1 t1 vss 200f
+Cwire_t0 t0 vss 200f
+Cwire_tb3 tb3 vss 200f
+Cwire_tb2 tb2 vss 200f
+Cwire_tb1 tb1 vss 200f
+Cwire_tb0 tb0 vss 200f
+
+* section A's op-amp stands on ib_a as the bias's other load
+Xload_a load_in load_inn load_out ib_a vdd vss opamp
+Rload_in ref_source load_in 1k
+Rload_fb load_out load_inn 1k
+
+.nodeset v(xbias.vbn)=0.9 v(xbias.vbp)={vdd-1.1}
+.control
+set num_threads=1
+op
+* live bias: both op-amps' ib diodes conduct
+let vsg_a = v(vdd) - v(ib_a)
+let vsg_b = v(vdd) - v(ib_b)
+if vsg_a < 0.5 | vsg_a > 1.6 | vsg_b < 0.5 | vsg_b > 1.6
+  echo "error: the bias is not live (vsg_a $&vsg_a, vsg_b $&vsg_b)"
+  quit 1
+end
+ac dec 400 2k 60k
+let gain = db(v(out))
+meas ac hiq_peak_db max gain
+meas ac dc_db find gain at=2k
+print hiq_peak_db dc_db
+.endc
+.end
