@@ -31,9 +31,11 @@ def main():
             (folder / f"{bench}_{corner}.log").write_text(" ".join(command) + "\n" + text)
             figures = [line for line in text.splitlines() if re.match(rf"{bench} {corner}\b", line)]
             rows = [line for line in text.splitlines() if line.startswith("row ")]
-            if run.returncode != 0 or not figures:
+            if not figures:
                 failed += 1
-                rows.append(f"run failed (exit {run.returncode})")
+                rows.append(f"run failed (exit {run.returncode}), no figures")
+            elif run.returncode != 0:
+                rows.append(f"exit {run.returncode}: a row missed")
             summary.append(f"## {corner} {bench}")
             summary += figures + rows + [""]
             print(f"{corner} {bench}: exit {run.returncode}, {len(figures)} figure lines, {len(rows)} rows")

@@ -2,7 +2,7 @@ Venquad idle: output offset and supply current after power-up
 .include cells/venquad.spice
 
 * supply, reference and input ramp up together
-.param ramp=10u
+.param ramp=50u
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vss vss 0 0
 Vref ref_source 0 pwl(0 0 {ramp} {vdd/2})

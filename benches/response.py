@@ -6,6 +6,10 @@ about what R(code) predicts, and takes the code nearest 20.06 kHz. A second
 ngspice run (same header, so the same mismatch draw) repeats that code at 27 C
 and 3.3 V, and fails if its edge moved, before it measures at the supply and
 temperature of the run.
+
+In a mismatch sample only the ripple row is judged, so the search bisects the
+codes instead (the edge falls with the code) and prints the response figures
+alone; the code sweep's own rows run without mismatch.
 """
 
 import json
@@ -36,8 +40,8 @@ USED_CODES = range(1, 15)
 
 # sweeps: the search edge, the rows, the pole fit
 SEARCH_SWEEP = "dec 400 10k 40k"
-FINAL_SWEEP = "dec 400 10 100k"
-FIT_SWEEP = "dec 50 200 200k"
+FINAL_SWEEPS = {"low": "dec 50 10 15k", "edge": "dec 400 15k 25k", "high": "dec 50 25k 100k"}
+FIT_SWEEP = "dec 25 200 200k"
 
 # live bias: source-gate voltage of each op-amp's ib diode
 LIVE_VSG = (0.5, 1.6)
@@ -67,6 +71,9 @@ Rtrim0 trim0_source trim0 1k
 Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
 Cload vout vss 5p
 
+* Floating extracted nets made the operating point fall back to a transient
+* one; 10 Tohm from every node moves the edge by under 1e-5.
+.option rshunt=1e13
 .nodeset v(xdut.xbias.vbn)={vbn} v(xdut.xbias.vbp)={vbp}
 
 .control
@@ -113,11 +120,26 @@ def simulate(folder, title, steps, environment, vdd):
     if run.returncode != 0 or "error" in run.stdout.lower().replace("errors: 0", ""):
         failures = [line for line in (run.stdout + run.stderr).splitlines() if "error" in line.lower()]
         raise BenchError(f"ngspice failed in {title}: " + "; ".join(failures[:5]))
+    if "transient op started" in run.stdout.lower():
+        raise BenchError(f"an operating point in {title} fell back to a transient one")
 
 
 def gain_db(folder, name):
     freq, data = read_complex(folder / f"{name}.txt", ["vout"])
     return freq, 20 * np.log10(np.abs(data["vout"]))
+
+
+def final_gain_db(folder, name):
+    """The final sweeps joined: coarse below 15 kHz and above 25 kHz, fine between."""
+    parts = [gain_db(folder, f"{name}_{part}") for part in FINAL_SWEEPS]
+    freq = np.concatenate([part[0] for part in parts])
+    gain = np.concatenate([part[1] for part in parts])
+    freq, keep = np.unique(freq, return_index=True)
+    return freq, gain[keep]
+
+
+def final_sweeps():
+    return {part: (sweep, "v(vout)") for part, sweep in FINAL_SWEEPS.items()}
 
 
 def section_pairs(folder, name):
@@ -145,8 +167,11 @@ def main():
     base_units = design["trim"]["base_units"]
     q_design = {name: design["sections"][name]["q"] for name in ("lowq", "hiq")}
 
-    # search at 27 C and 3.3 V, all codes and the first again
     search = {"edge": (SEARCH_SWEEP, "v(vout)"), "fit": (FIT_SWEEP, "v(xdut.mid) v(vout)")}
+    if "_mismatch" in pathlib.Path(environment["SIGNOFF_HEADER"]).read_text():
+        return sample(folder, environment, vdd, temp, search)
+
+    # search at 27 C and 3.3 V, all codes and the first again
     order = list(CODES) + [CODES[0]]
     steps = [code_step(f"search_{index}", code, SEARCH_VDD, SEARCH_TEMP, search) for index, code in enumerate(order)]
     simulate(folder, "search", steps, environment, SEARCH_VDD)
@@ -160,14 +185,13 @@ def main():
 
     # chosen code again in a fresh run, then at the run's own supply and temperature
     steps = [code_step("repeat", chosen, SEARCH_VDD, SEARCH_TEMP, {"edge": search["edge"]}),
-             code_step("final", chosen, vdd, temp,
-                       {"edge": (FINAL_SWEEP, "v(vout)"), "fit": (FIT_SWEEP, "v(xdut.mid) v(vout)")})]
+             code_step("final", chosen, vdd, temp, dict(final_sweeps(), fit=(FIT_SWEEP, "v(xdut.mid) v(vout)")))]
     simulate(folder, "measure", steps, environment, vdd)
     repeat = edge_hz(*gain_db(folder, "repeat_edge"))
     if abs(repeat / edges[chosen] - 1) > REPEAT_TOLERANCE:
         raise BenchError(f"code {chosen} gave {edges[chosen]:.2f} Hz in the search and {repeat:.2f} Hz "
                          "in the measuring run: the two runs do not simulate the same sample")
-    freq, gain = gain_db(folder, "final_edge")
+    freq, gain = final_gain_db(folder, "final")
     edge = edge_hz(freq, gain)
     (f0_a, q_a, _), (f0_b, q_b, _) = section_pairs(folder, "final_fit")
 
@@ -193,6 +217,46 @@ def main():
     (folder / "search_codes.txt").write_text("code edge_hz f0_a_hz q_a f0_b_hz q_b\n" + "".join(
         f"{code} {edges[code]:.3f} {pairs[code][0][0]:.3f} {pairs[code][0][1]:.5f} "
         f"{pairs[code][1][0]:.3f} {pairs[code][1][1]:.5f}\n" for code in CODES))
+
+
+def sample(folder, environment, vdd, temp, search):
+    """Bisecting search and the response figures of one mismatch sample."""
+    edges = {}
+
+    def edge_at(code):
+        if code not in edges:
+            name = f"search_{code}"
+            simulate(folder, name, [code_step(name, code, SEARCH_VDD, SEARCH_TEMP, {"edge": search["edge"]})],
+                     environment, SEARCH_VDD)
+            edges[code] = edge_hz(*gain_db(folder, f"{name}_edge"))
+        return edges[code]
+
+    low, high = CODES[0], CODES[-1]
+    if edge_at(high) > TARGET_HZ:
+        chosen = high
+    elif edge_at(low) < TARGET_HZ:
+        chosen = low
+    else:
+        while high - low > 1:
+            middle = (low + high) // 2
+            low, high = (middle, high) if edge_at(middle) > TARGET_HZ else (low, middle)
+        chosen = min((low, high), key=lambda code: abs(edges[code] - TARGET_HZ))
+
+    steps = [code_step("repeat", chosen, SEARCH_VDD, SEARCH_TEMP, {"edge": search["edge"]}),
+             code_step("final", chosen, vdd, temp, final_sweeps())]
+    simulate(folder, "measure", steps, environment, vdd)
+    repeat = edge_hz(*gain_db(folder, "repeat_edge"))
+    if abs(repeat / edges[chosen] - 1) > REPEAT_TOLERANCE:
+        raise BenchError(f"code {chosen} gave {edges[chosen]:.2f} Hz in the search and {repeat:.2f} Hz "
+                         "in the measuring run: the two runs do not simulate the same sample")
+    freq, gain = final_gain_db(folder, "final")
+    edge = edge_hz(freq, gain)
+    print(f"trim_code = {chosen}")
+    print(f"search_edge_khz = {edges[chosen] / 1e3:.4f}")
+    print(f"edge_khz = {edge / 1e3:.4f}")
+    print(f"ripple_db = {ripple_db(freq, gain, edge):.4f}")
+    print(f"atten60_db = {attenuation_db(freq, gain):.3f}")
+    print(f"dc_gain_db = {gain[0]:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,14 +1,146 @@
 Design notes
 ============
 
-Each failure met while building the first cut, with its cause and the fix.
-The figures of the design script, op-amp, bias and trim sections come from
-block runs on the schematic made while sizing, at the typical corner unless a
-note says otherwise. CI does not repeat those runs. The trim-step figures come
-from the response bench of the CI run, except the trial with smaller switches.
+Each failure met while building Venquad, with its cause and the fix. The
+first part covers the resized filter, which keeps within the kit's MIM rule
+and carries the drawn section_hiq. The second part keeps the notes of the
+first cut that still explain the design. Figures come from block runs on the
+schematic made while sizing, at the typical corner, unless a note names
+another run. CI does not repeat the sizing runs.
+
+Resizing to the MIM rule
+------------------------
+
+The kit's DRC deck counts MIM over a whole layout (MIM.gR, 174,800 um^2),
+and the first cut's section_hiq alone held 572,500 um^2. The filter now
+holds 165,281 um^2 as drawn: 42 units of 24.2 x 24.2 um in section A
+(C1A 34, C2A 8), 227 in section B (C1B 224, C2B 3) and 3,872 um^2 of Cc in
+each op-amp. design/sections.py prints the total and fails above
+169,500 um^2. The resistors grew to about 1 Mohm in A and 340 kohm in B,
+drawn as rppd units 0.5 um wide.
+
+Output noise out of reach within the MIM budget
+   The noise row asks for 80 uVrms at typ. With the capacitance cut about
+   fourfold the resistors' own noise sets a floor near 120 uVrms, and the
+   filter reads 122.2 uVrms on the schematic (``python3 design/noise_attempts.py``,
+   variant as_built). We made three attempts within the budget, all run by
+   that script on the schematic at typ:
+
+   1. The split between the sections. With 12 % of the capacitance in A
+      the noise rose to 124.3 uVrms, and with 19 % it read 122.5 uVrms.
+      16 % (as built) is the flat optimum. Filling the last 4,100 um^2 of
+      budget (35 + 8 and 230 + 3 units) gave 121.0 uVrms.
+   2. The C1/C2 ratio and the resistor root. Moving section B to its 5 %
+      ratio margin (212 + 3 units, the rest to A) read 122.9 uVrms, and the
+      larger-R2 root read 163.8 uVrms.
+   3. The op-amps' own noise. Doubling the tail current of both op-amps
+      read 121.2 uVrms, so the op-amps add only about 20 uVrms in quadrature.
+
+   No attempt comes near 80 uVrms, because 4kTR of the larger resistors
+   dominates. A nodal model needs 630 to 730 pF at the best split, 2.4 to
+   2.8 times the MIM budget. The row stays open with its best figure.
+
+Op-amp input capacitance and Cc
+   The first cut's 3000/3 um pair put 11.5 pF on Y, four times C2B. The
+   pair is now 480/0.85 um in weak inversion (0.62 pF, schematic, opamp_ac at
+   typ), with a 35 uA tail, and Cc is two 44 x 44 um cap_cmim (5.8 pF). The
+   bench figures at typ, slow and fast: GBW 9.8, 8.7 and 11.9 MHz, A0 94 dB,
+   110 uA per op-amp at typ.
+
+Offset sigma above the delvto estimate
+   A 640/0.65 um pair gave an offset sigma of 0.62 mV over 40 seeds instead
+   of the 0.31 mV that delvto predicts. The kit draws a 3 nm length mismatch
+   per device, which is large against 0.65 um. At L = 0.85 um the sigma is
+   0.47 mV (follower block run, 40 seeds, typ).
+
+Loop flattened near unity
+   With Rz near 5.3 kohm the nulling zero sat below crossover and section B
+   read a 99 deg margin set by high-order poles. Rz is now 3.7 kohm, which
+   gives one clean crossing near 5.7 MHz at about 70 deg.
+
+Mirror flicker and systematic offset
+   A 20/4 um mirror added 27 uVrms of op-amp noise at the output, because
+   HV NMOS flicker is about 3.4 times that of the PMOS, and a 60/30 um mirror
+   sat 0.19 V above M6's gate, which gave -0.40 mV of offset. An 80/12 um
+   mirror with M6 at 32/1 um keeps d1 and d2 within 4 mV (0.005 mV offset).
+
+Trim segments moved to x
+   The first cut's segments sat at the section input and the op-amp output,
+   where every switch carried the full signal. All segments now sit at the x
+   end of R1, R2 and R3, with the one-unit segment nearest x, and the
+   resistors are a base of 23 units plus 1, 2, 4 and 8 units, so a step is
+   3.39 % of the design value at the code centre of 6.5.
+
+Switches at the plan's size moved Q with the code
+   With switches at a sixteenth (A) and an eighth (B) of the first cut's
+   width the response bench read trim steps off by 26 %, f0 of A against B
+   moving 0.43 % and Q 0.58 % across codes 1 to 14 (typ, schematic). Halving
+   both switches again brought these to 18.7 %, 0.21 % and 0.36 %. The edge
+   drift over the four crossings grew only from 2.56 % to 2.63 %, so the
+   larger on-resistance takes about 0.14 % of the drift, within its 0.2 %
+   share. At the fast corner the Q spread still reads 0.41 % over codes 1 to
+   14 (0.40 % over codes 1 to 13, which the corners pick), which stays open.
+
+THD is worst at code 3
+   With the segments at x the closed switches no longer dominate the
+   distortion at code 0. A sweep of all 16 codes at slow (thd deck, schematic)
+   read -79.4 dB at code 3, -80 to -83 dB at codes 1 to 7 and -89 to
+   -110 dB at the others, so the thd bench runs at code 3.
+
+Predistortion from the simulated sections
+   Predistortion for the op-amp's unloaded GBW alone left Q of A 1.7 % and Q
+   of B 1.4 % high on the transistors. design/fit_sections.py now simulates
+   the whole filter at typ, fits the dominant pole pair of each section with
+   a rational fit of four to eight poles (measure/poles.py) and scales the
+   resistors until f0, Q and DC gain are within 0.2 %. It converged in two
+   passes on the schematic. Run again with ``--extracted`` on the drawn
+   section_hiq, it found f0 of B 0.50 % and Q of B 0.26 % low from the
+   layout and corrected them in one more pass.
+
+A plain biquad fit misreads Q
+   The section's response carries phase from the op-amp's poles and the
+   rppd's distributed capacitance. A fit with a second-order denominator
+   read Q of B 3.068 where a six-pole fit read 3.066 and a four-pole fit
+   3.058, each missing the response by up to 0.3 %. measure/poles.py raises
+   the order until the fit meets the response within 0.01 %.
+
+Operating points with a live bias
+   Every bench now checks that both op-amps' ib diodes conduct (source-gate
+   voltage within 0.5 to 1.6 V) and fails otherwise, and the AC and noise
+   decks give the bias core a nodeset on its conducting state.
+
+Operating points that fell back to a transient one
+   With section_hiq extracted, two of the 19 operating points of the typ
+   search failed gmin and source stepping (singular matrix at floating
+   extracted nets and at the op-amp's cz) and fell back to a transient
+   operating point; each search took about 4 minutes. With rshunt of 10 Tohm
+   in the response deck every operating point converged by stepping, the
+   search took 1.8 minutes, and the edges moved by under 1e-5. The response
+   bench now fails when a transient operating point appears in its log.
+
+Time step too small in three mismatch samples
+   With section_hiq extracted, the dc bench stopped at about 4 us into its
+   10 us supply ramp in samples 9, 14 and 38 of the 40 (trouble at vref).
+   A 50 us ramp, or a 0.2 us step limit, ran sample 9 through and both gave
+   the same offset (0.570 mV), while an rshunt moved it to 0.383 mV. The dc
+   bench now ramps over 50 us.
+
+Layout of section_hiq
+   The drawn core passed DRC, LVS and extraction through signoff
+   (``signoff run signoff/section_hiq.toml``). The kit's deck, run on small
+   cases, misses two wide lines that face each other (its wide-metal check
+   runs with shielding) and an N+ area only partly beyond 20 um of a tie, so
+   layout/rules.py measures LU.b and the wide-metal rules itself. The kit's
+   PCells write their own texts on the TEXT layer, so the centroid check reads
+   only the r1, r2, r3 and dummy texts that sit on rppd bodies. The trim
+   switch's sizes are read from its netlist, because a layout typed from an
+   old switch failed LVS after the switches were halved.
+
+First cut
+---------
 
 Design script
--------------
+~~~~~~~~~~~~~
 
 Predistortion by response fit did not converge
    Fitting the section's complex response with a finite-GBW op-amp to the
@@ -18,7 +150,7 @@ Predistortion by response fit did not converge
    three equations in three resistors.
 
 Op-amp
-------
+~~~~~~
 
 Inputs swapped
    With the mirror diode on M1, the non-inverting input is M2's gate. The
@@ -56,7 +188,7 @@ Input capacitance hidden by the loop break
    11.5 pF.
 
 Bias
-----
+~~~~
 
 Start-up pull-up current
    A 40 um long start-up pull-up drew 0.75 uA. At 100 um it draws 0.26 to
@@ -72,7 +204,7 @@ Start-up branch needed
    So the startup row at fast alone cannot show that the branch works.
 
 Trim switch and driver
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 Cold is not the worst corner for on-resistance
    The first switch (64 um NMOS, 228 um PMOS) gave 50 ohm at ss and -40 C but
@@ -85,7 +217,8 @@ Off leakage over budget
    against 1 nA. It is PMOS GIDL and n-well junction current, about 6 pA per
    um of PMOS, and the 58 ohm on-resistance needs at least 175 um, so sizing
    cannot meet both. The channel leakage from a to b stays in the fA range.
-   This is unmet and stays open.
+   The resized switches are 16 and 32 times narrower, which cuts this
+   leakage in proportion.
 
 Trim steps are uneven
    At typical the 7 to 8 step lowers the edge by half of what R(code)
@@ -95,10 +228,11 @@ Trim steps are uneven
    capacitance, about 1 pF per node, disturbs section B's Q differently for
    each pattern of closed switches. A trial run with switches four times
    smaller gave a worst step error of 21 % instead of 47 %, but THD fell to
-   -58.8 dB at slow, so size alone is no fix. The trim_steps row stays open.
+   -58.8 dB at slow, so size alone was no fix. Moving the segments to x, as
+   described above, fixed it.
 
 Benches
--------
+~~~~~~~
 
 Control-language expressions
    A .tran line in .control does not take a {} expression, so the startup
@@ -109,7 +243,7 @@ Control-language expressions
 Loop gain inside a section
    The Tian probe needs a break between the op-amp output and the section's
    out net, which the product netlist must not contain. The design script
-   therefore types out a bench copy of each section whose op-amp drives a
-   separate port, and the stability bench loads it with the real other
-   section. A fault planted in a product section netlist does not reach
-   this copy.
+   first typed out a bench copy of each section. The stability bench now
+   makes that copy itself from the netlist it simulates (schematic or
+   extracted), moving the op-amp's output devices and Cc to a separate port,
+   so a fault in a section or its layout reaches the loop too.

@@ -53,14 +53,16 @@ column names what covers it now, and says so plainly where nothing does yet.
        55 deg at typ becomes about 53 deg at fast.
      - likely misses stability
      - Target 58 deg at typ and 55 deg at every corner.
-     - stability rows at every corner (85 to 99 deg in the CI run of the
-       schematic); the crossing of bcs passives with ss MOS is not run yet
+     - stability rows at every corner; the crossings run (doc/crossings.rst)
+       read 66 to 87 deg, including ss MOS with bcs passives
    * - R6
      - A one-unit C2B fault moves the ripple by under 0.1 dB with units of
        1 pF or less.
      - fault may escape
-     - Units of 3.75 pF, so one extra C2B unit is +33 %.
-     - the planted fault is not written yet (pending)
+     - C2B of three units, so one extra unit is +33 % (units are now
+       0.88 pF, see R9).
+     - fault c2b_four_units in signoff/section_hiq.toml, caught by hiq_peak
+       (7.76 dB against 8.7 to 9.3 dB)
    * - R7
      - The edge row holds at four supply and temperature crossings, while the
        search measured only at the corner's own point.
@@ -89,14 +91,110 @@ column names what covers it now, and says so plainly where nothing does yet.
      - The startup bench takes the live-state currents from an operating
        point forced onto the conducting state and fails when either the
        20 us value or the final value is off by more than 5 %.
-     - startup row; with the kick device removed from a scratch copy the
-       startup bench read 100 % at typ for both ramps (not yet a planted
-       fault)
+     - startup row; fault open_startup_branch in signoff/venquad.toml
    * - C3
      - R1B, R2B and R3B drawn only interdigitated sit one and two pitches
        apart, while the specification asks for a common-centroid rppd array.
      - misses the specification
-     - The layout will use a mirrored unit order in which the three resistors
-       and their trim segments share one centroid, and layout/rules.py will
-       compute the centroids from the placement and fail if they differ.
-     - not built yet (pending, with the layout)
+     - One row of units in a mirrored order (r3 r2 r1 r1 r2 r3) in which the
+       three resistors and their segments share one centroid, with a dummy at
+       each end.
+     - layout/rules.py (spread 0.00 um on section_hiq) and its tests
+
+Review of the first cut and the resized plan
+--------------------------------------------
+
+The first cut was measured on the schematic and the plan was read again, once
+before and once after the MIM change. Each case below was shown on a run or a
+nodal model before the plan was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R9
+     - The kit's DRC deck counts MIM over a layout (MIM.gR, 174,800 um^2),
+       and the first cut's section_hiq alone held 572,500 um^2.
+     - blocks the drawn core
+     - Units of 24.2 x 24.2 um, 42 in A and 227 in B, Cc of 5.8 pF, 165,281
+       um^2 in all against a budget of 169,500 um^2. The noise row goes the
+       out-of-reach way (122.2 uVrms on the schematic, three attempts).
+     - design/sections.py fails above the budget (tests/test_design.py);
+       drc of section_hiq; design/noise_attempts.py
+   * - R10
+     - Trim segments at the section input and op-amp output carry the full
+       signal, so their capacitance moves Q with the code (steps 47 % off)
+       and closed switches set THD.
+     - margin risk on edge and THD
+     - Segments at x with the smallest nearest, switches a sixteenth (B) and
+       a thirty-second (A) of the first cut's width.
+     - trim_steps, trim_f0_split and trim_q_move rows (trim_q_move open at
+       fast, 0.411 %); thd at the worst code (code 3, -79.5 dB at slow)
+   * - R11
+     - The trim range was used up at both passive extremes.
+     - margin risk on edge
+     - A base of 23 units and a step of one unit (3.39 %), code centre 6.5.
+     - trim_code row (1 to 14): codes 1, 6 and 13 at slow, typ and fast
+   * - R12
+     - A 12 to 35 kHz search sweep cannot measure codes far from the target
+       at the slow and fast corners.
+     - bench fault
+     - The search sweeps 10 to 40 kHz and the rows 10 Hz to 100 kHz, both at
+       400 points a decade.
+     - response bench at every corner
+   * - R13
+     - A 50-point sweep read the edge 0.4 % low.
+     - margin hidden
+     - As R12.
+     - tests/test_measure.py: an exact Chebyshev on both bench grids gives
+       the edge within 0.05 %
+   * - R14
+     - Q of A 9 % and Q of B 4.7 % high at typ, from the switches, the
+       op-amp's input capacitance and rppd's capacitance.
+     - margin risk on ripple and settling
+     - Predistortion from the dominant poles of the simulated sections
+       (design/fit_sections.py), redone on the extracted section_hiq.
+     - section_q row (at most 0.5 %, so a 1 % error in either section
+       fails): 0.06 % at typ
+   * - R15
+     - The operating point at ss MOS, bcs passives, 3.0 V, -40 C and code
+       15 fell back to a transient one, and only a supply current above 1 uA
+       guarded it.
+     - bench fault
+     - Every bench checks that both op-amps' ib diodes conduct, and the
+       decks with an operating point give the bias a nodeset.
+     - crossings run (doc/crossings.rst)
+   * - R16
+     - Switch leakage into x reaches the output through R2.
+     - margin risk on offset at 105 C
+     - Switches 16 and 32 times narrower than the first cut's.
+     - dc bench at fast (0.042 mV without mismatch, against 0.5 mV)
+   * - R17
+     - The resized plan's own example filled MIM.gR before any dummy, and an
+       11.6 pF Cc in one square breaks MIM.g.
+     - blocks drc
+     - No dummy ring, Cc in two 44 x 44 um devices.
+     - design script total; drc of section_hiq
+   * - R18
+     - Switches held to 0.3 % of R and 0.2 % of f0 and Q cannot meet both.
+     - plan rows unmeetable
+     - Bounds of 0.3 % on the f0 split and 0.4 % on Q across codes 1 to 14.
+     - trim_f0_split and trim_q_move rows
+   * - R19
+     - The noise row is specified on the schematic while the rows run on the
+       extracted core.
+     - record accuracy
+     - Both figures are kept.
+     - noise bench, README
+   * - R20
+     - C2B centred in the array lengthens y and out.
+     - low
+     - C2B sits at the array's right edge, next to the op-amp; y runs on the
+       lowest channel track and is crossed only by the drops of vref, vss,
+       vdd and out.
+     - layout/section_hiq.py

@@ -17,7 +17,7 @@ section gains set so that both op-amp outputs peak at the output's level
  vin --(source <= 1 k)--> +----------------+--+   +------------+-------+
                           | section_lowq (A)  |mid| section_hiq (B)    |--> vout (ADC, 5 pF)
                           | 11.94 kHz, Q 0.705|-->| 20.63 kHz, Q 2.940 |
-                          | gain -1.000       |   | gain -0.944        |
+                          | gain -1.000       |   | gain -0.944, drawn |
                           +---------+---------+   +---------+----------+
                                     | ib_a                  | ib_b
                           +---------+-----------------------+----------+
@@ -27,10 +27,15 @@ section gains set so that both op-amp outputs peak at the output's level
  op-amps' non-inverting inputs and returns C1A and C1B.
 ```
 
-Each filter resistor is 30 base rppd units in series with trim segments of 1,
-2, 4 and 8 units, each shorted by a transmission gate while its trim bit is low,
-so R(code) = R (30 + code) / 36.37. A higher code gives a lower edge. The
-capacitors are 50 x 50 um cap_cmim units (C1A 24, C2A 5, C1B 226, C2B 3).
+Each filter resistor is 23 base rppd units in series with trim segments of 1,
+2, 4 and 8 units at its x end, each shorted by a transmission gate while its
+trim bit is low, so R(code) = R (23 + code) / 29.5. A higher code gives a lower
+edge. The capacitors are 24.2 x 24.2 um cap_cmim units (C1A 34, C2A 8, C1B 224,
+C2B 3). With both op-amps' Cc the filter holds 165,281 um^2 of MIM, 94.6 % of
+the kit's recommended total per chip (MIM.gR, 174,800 um^2), which is why the
+noise row is out of reach (see the design notes). Venquad has no digital logic:
+the trim pins feed a transistor-level driver, so it has no RTL view and no
+OpenROAD flow.
 
 ## Pins
 
@@ -44,27 +49,39 @@ capacitors are 50 x 50 um cap_cmim units (C1A 24, C2A 5, C1B 226, C2B 3).
 
 ## Results
 
-All figures come from one `signoff run signoff/venquad.toml` on the
-schematic (no layout is extracted yet). Corners are typ (tt, 3.3 V, 27 C),
-slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives
-bcs). Mismatch rows use 40 fixed seeds at typ.
+Section B (section_hiq) is drawn and signed off on its own by
+`signoff run signoff/section_hiq.toml` (DRC, LVS, extraction and its hiq_peak
+row, SIGNOFF PASS). Every row of `signoff/venquad.toml` simulates section B
+extracted and every other block on its schematic. The figures below come
+from `signoff sim signoff/venquad.toml BENCH --corner C` runs on this commit,
+one bench at one corner (mismatch rows with `--samples 40`, the ripple row's
+set with 2 samples, see below); the CI run repeats them all. Corners are typ
+(tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
+105 C, passives bcs).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| -0.5 dB edge, code chosen at 27 C and 3.3 V | 19.2 to 20.8 kHz | 19.54 kHz | slow, 105 C, 3.6 V |
-| attenuation at 60 kHz | at least 40 dB | 45.3 dB | typ |
-| passband ripple | at most 0.8 dB | 0.62 dB | typ |
-| ripple over the mismatch set | at most 0.8 dB | 0.64 dB | typ, sample 7 |
-| output offset sigma | at most 3 mV | 0.29 mV | typ, 40 samples |
-| supply current | at most 450 uA | 300 uA | typ |
-| THD, 2 kHz, 1.5 Vpp out, code 0 | at most -60 dB (stretch -70) | -70.4 dB | slow |
-| output noise, 10 Hz to 20 kHz, from .noise | at most 80 uVrms (stretch 50) | 72.3 uVrms | typ |
-| settling to 1 mV after a 1 V step | at most 300 us | 271 us | typ |
-| DC gain of the step | -0.6 to -0.4 dB | -0.504 dB | fast |
-| phase margin, section A / B | at least 55 deg | 90.4 / 85.2 deg | fast |
-| gain margin, section A / B | at least 10 dB | 18.7 / 21.6 dB | fast / slow |
-| bias start-up error, 1 us and 1 ms ramps | at most 5 % | 3e-5 % | slow |
+| -0.5 dB edge, code chosen at 27 C and 3.3 V | 19.2 to 20.8 kHz | 19.88 and 20.53 kHz | fast 105 C, typ -40 C |
+| attenuation at 60 kHz | at least 40 dB | 45.1 dB | slow |
+| passband ripple | at most 0.8 dB | 0.515 dB | fast |
+| ripple over the mismatch set | at most 0.8 dB | 0.545 dB | typ, 27 of 40 samples in an interrupted run, 0.534 dB in a 2-sample run |
+| output offset sigma | at most 3 mV | 1.02 mV | typ, 40 samples |
+| supply current | at most 450 uA | 230 uA | typ |
+| THD, 2 kHz, 1.5 Vpp out, worst code (3) | at most -60 dB (stretch -70) | -79.5 dB | slow |
+| output noise, 10 Hz to 20 kHz, from .noise | at most 80 uVrms (stretch 50) | 123.5 uVrms extracted, 122.2 on the schematic (not met) | typ |
+| settling to 1 mV after a 1 V step | at most 300 us | 266.7 us | typ (schematic section B) |
+| DC gain of the step | -0.6 to -0.4 dB | -0.502 dB | typ (schematic section B) |
+| phase margin, section A / B | at least 55 deg | 85.7 / 70.1 deg | typ (schematic section B) |
+| bias start-up error, 1 us and 1 ms ramps | at most 5 % | 2e-5 % | typ |
+| peak gain of section B alone (section_hiq) | 8.7 to 9.3 dB | 8.99 to 9.00 dB | all corners, extracted |
 | model against transistors | at most 0.3 dB | not built | |
+
+Own rows: the trim code lies within 1 to 14 (1, 6 and 13 at slow, typ and
+fast), trim steps within 25 % of R(code) (18.5 % at typ), the f0 of A over f0
+of B moves 0.23 to 0.27 % and Q 0.33 to 0.41 % across codes 1 to 14 (limits
+0.3 and 0.4 %, missed at fast), and Q of both sections lies within 0.06 % of
+design at typ (limit 0.5 %). The crossings that CI leaves out are recorded in
+doc/crossings.rst.
 
 What is not met or not built yet stands in `signoff/pending`, which CI
 prints. The noise and THD stretch targets are printed and gate nothing.
@@ -86,20 +103,24 @@ On a fresh machine each of these two commands does its own set-up:
 | Command | What it does |
 |---|---|
 | `make response` | the main job: trim search and the filter's response at the typical corner |
+| `make fit` | the resistor corrections from the simulated sections (`design/fit_sections.py --extracted` for section B as drawn) |
+| `make crossings` | each block's shortest bench at the crossings that CI leaves out (doc/crossings.rst) |
+| `python3 design/noise_attempts.py` | the noise of design variants within the MIM budget |
 | `make ci` | netlists, the tests, then `signoff run` on every configuration in `signoff/` (what `.ci/run` calls) |
 
-`make ci` took about 11 minutes on 8 cores in a fresh clone, 625 s of it in
-the specification rows. A single bench at one corner runs with
+A single bench at one corner runs with
 `signoff sim signoff/venquad.toml BENCH --corner typ --samples 0`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf cells (opamp, bias, trimdrv, tgate), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the scripts that type out three of the schematics |
+| `cells/` | xschem leaf cells (opamp, bias, trimdrv, tgate_lowq, tgate_hiq), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the scripts that type out three of the schematics |
+| `layout/` | section_hiq drawn by `section_hiq.py` from its three parts, and `rules.py`, our own LU.b, wide-metal and centroid check |
 | `design/` | section ordering, gain assignment, MFB synthesis and predistortion |
 | `benches/` | ngspice decks and the response command bench |
 | `measure/` | measurement code used by the benches |
 | `tests/` | unit tests; `tests/cases/` holds the test decks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes, the crossings record and the layout picture |
+| `tests/faults/` | the planted faults, each a patch that a sign-off run applies to a copy |
