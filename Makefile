@@ -33,7 +33,7 @@ check-sections:
 
 # resistor corrections from the transistor-level sections at typ (outside CI)
 fit: setup netlists
-	$(PYTHON) design/fit_sections.py
+	$(PYTHON) design/fit_sections.py --extracted
 
 # section_hiq drawn from the design values, and our own rules measured on it
 gds: build/gds/section_hiq.gds
