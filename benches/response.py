@@ -13,9 +13,7 @@ alone; the code sweep's own rows run without mismatch.
 """
 
 import json
-import os
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -23,6 +21,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.command import BenchError, ngspice, report, setting  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.poles import dominant_pair  # noqa: E402
 from measure.response import attenuation_db, edge_hz, ripple_db  # noqa: E402
@@ -45,8 +44,6 @@ FIT_SWEEP = "dec 25 200 200k"
 
 # live bias: source-gate voltage of each op-amp's ib diode
 LIVE_VSG = (0.5, 1.6)
-
-OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 
 DECK = """Venquad response {title}
 .include {header}
@@ -84,10 +81,6 @@ set num_threads=1
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def code_step(name, code, vdd, temp, sweeps):
     """Control lines that set one code, supply and temperature, check the bias and run each sweep."""
     lines = [f"option temp={temp}", f"alter Vdd dc={vdd}", f"alter Vref dc={vdd / 2}", f"alter Vin dc={vdd / 2}"]
@@ -115,13 +108,12 @@ def simulate(folder, title, steps, environment, vdd):
                        vbn=0.9, vbp=vdd - 1.1)
     path = folder / f"{title}.sp"
     path.write_text(deck)
-    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{title}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in run.stdout.lower().replace("errors: 0", ""):
-        failures = [line for line in (run.stdout + run.stderr).splitlines() if "error" in line.lower()]
-        raise BenchError(f"ngspice failed in {title}: " + "; ".join(failures[:5]))
-    if "transient op started" in run.stdout.lower():
-        raise BenchError(f"an operating point in {title} fell back to a transient one")
+    ngspice(folder, path, title, transient_op=False)
+
+
+def check_repeat(first, again, what):
+    if abs(again / first - 1) > REPEAT_TOLERANCE:
+        raise BenchError(f"{what} gave {first:.2f} Hz, then {again:.2f} Hz: the mismatch draw changed")
 
 
 def gain_db(folder, name):
@@ -153,14 +145,8 @@ def spread_pct(values):
 
 
 def main():
-    environment = dict(os.environ)
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
-        if not environment.get(key):
-            raise BenchError(f"{key} is not set: run this bench through signoff")
-    folder = pathlib.Path(environment["SIGNOFF_DIR"])
-    pdk = pathlib.Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {pdk / name}.osdi\n" for name in OSDI))
+    environment, folder = setting(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD",
+                                   "SIGNOFF_TEMP"))
     vdd = float(environment["SIGNOFF_VDD"])
     temp = float(environment["SIGNOFF_TEMP"])
     design = json.loads((ROOT / "design" / "sections.json").read_text())
@@ -176,9 +162,7 @@ def main():
     steps = [code_step(f"search_{index}", code, SEARCH_VDD, SEARCH_TEMP, search) for index, code in enumerate(order)]
     simulate(folder, "search", steps, environment, SEARCH_VDD)
     edges = [edge_hz(*gain_db(folder, f"search_{index}_edge")) for index in range(len(order))]
-    if abs(edges[-1] / edges[0] - 1) > REPEAT_TOLERANCE:
-        raise BenchError(f"code {order[0]} gave {edges[0]:.2f} Hz, then {edges[-1]:.2f} Hz when repeated: "
-                         "the mismatch draw changed during the search")
+    check_repeat(edges[0], edges[-1], f"code {order[0]} in the search")
     edges = edges[:-1]
     pairs = [section_pairs(folder, f"search_{code}_fit") for code in CODES]
     chosen = min(CODES, key=lambda code: abs(edges[code] - TARGET_HZ))
@@ -188,9 +172,7 @@ def main():
              code_step("final", chosen, vdd, temp, dict(final_sweeps(), fit=(FIT_SWEEP, "v(xdut.mid) v(vout)")))]
     simulate(folder, "measure", steps, environment, vdd)
     repeat = edge_hz(*gain_db(folder, "repeat_edge"))
-    if abs(repeat / edges[chosen] - 1) > REPEAT_TOLERANCE:
-        raise BenchError(f"code {chosen} gave {edges[chosen]:.2f} Hz in the search and {repeat:.2f} Hz "
-                         "in the measuring run: the two runs do not simulate the same sample")
+    check_repeat(edges[chosen], repeat, f"code {chosen} in the search and the measuring run")
     freq, gain = final_gain_db(folder, "final")
     edge = edge_hz(freq, gain)
     (f0_a, q_a, _), (f0_b, q_b, _) = section_pairs(folder, "final_fit")
@@ -246,9 +228,7 @@ def sample(folder, environment, vdd, temp, search):
              code_step("final", chosen, vdd, temp, final_sweeps())]
     simulate(folder, "measure", steps, environment, vdd)
     repeat = edge_hz(*gain_db(folder, "repeat_edge"))
-    if abs(repeat / edges[chosen] - 1) > REPEAT_TOLERANCE:
-        raise BenchError(f"code {chosen} gave {edges[chosen]:.2f} Hz in the search and {repeat:.2f} Hz "
-                         "in the measuring run: the two runs do not simulate the same sample")
+    check_repeat(edges[chosen], repeat, f"code {chosen} in the search and the measuring run")
     freq, gain = final_gain_db(folder, "final")
     edge = edge_hz(freq, gain)
     print(f"trim_code = {chosen}")
@@ -260,8 +240,4 @@ def sample(folder, environment, vdd, temp, search):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    report(main, [MeasureError])

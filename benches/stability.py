@@ -7,20 +7,18 @@ side (its output devices and compensation capacitor) moves to a new port drive,
 while R2, C2, the load and the wiring stay on out. The probe sits between them.
 """
 
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.command import BenchError, ngspice, report, setting  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.loop import margins, tian  # noqa: E402
 from measure.table import read_complex  # noqa: E402
 
-OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 SECTIONS = ("lowq", "hiq")
 
 DECK = """Venquad loop gain of each op-amp in its section
@@ -94,10 +92,6 @@ wrdata probe.txt ac1.va1 ac1.ia1 v(mid_a) i(Vprobe_a) ac1.vb1 ac1.ib1 v(vout_b) 
 """
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def subcircuit(text, name):
     """Lines of the last definition of subcircuit name, continuation lines joined."""
     joined = re.sub(r"\n\+", " ", text)
@@ -142,14 +136,7 @@ def split_output(lines, name):
 
 
 def main():
-    environment = dict(os.environ)
-    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
-        if not environment.get(key):
-            raise BenchError(f"{key} is not set: run this bench through signoff")
-    folder = pathlib.Path(environment["SIGNOFF_DIR"])
-    pdk = pathlib.Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {pdk / name}.osdi\n" for name in OSDI))
+    environment, folder = setting(("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"))
     vdd = float(environment["SIGNOFF_VDD"])
 
     netlist = pathlib.Path(environment["SIGNOFF_NETLIST"]).read_text()
@@ -163,11 +150,7 @@ def main():
     deck = folder / "stability.sp"
     deck.write_text(DECK.format(header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
                                 root=ROOT, vdd=vdd, half=vdd / 2, vbp=vdd - 1.1))
-    run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    (folder / "stability.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in run.stdout.lower().replace("errors: 0", ""):
-        failures = [line for line in (run.stdout + run.stderr).splitlines() if "error" in line.lower()]
-        raise BenchError("ngspice failed: " + "; ".join(failures[:5]))
+    ngspice(folder, deck, "the stability deck")
 
     names = ["va1", "ia1", "va2", "ia2", "vb1", "ib1", "vb2", "ib2"]
     freq, data = read_complex(folder / "probe.txt", names)
@@ -180,8 +163,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasureError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    report(main, [MeasureError])

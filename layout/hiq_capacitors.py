@@ -1,10 +1,8 @@
 # cap_cmim array of section_hiq: C1B (x to vref) and C2B (y to out)
 
-import json
 import math
 import os
 import sys
-from pathlib import Path
 
 KLAYOUT_TECH = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 sys.path += [KLAYOUT_TECH + "/python", KLAYOUT_TECH + "/python/pycell4klayout-api/source/python"]
@@ -15,9 +13,7 @@ import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
 
 def draw(layout, values):
     hiq = values["sections"]["hiq"]
-    c1_units = hiq.get("c1_units", 224)
-    c2_units = hiq.get("c2_units", 3)
-    side = hiq.get("cap_side_um", 24.2)
+    c1_units, c2_units, side = hiq["c1_units"], hiq["c2_units"], hiq["cap_side_um"]
 
     # Metal5 plates overhang MIM by 0.6 um, which leaves 1.6 um of Metal5
     # between neighbours, well over the 0.6 um wide-metal space
@@ -79,37 +75,3 @@ def draw(layout, values):
 
     return cell, terminals
 
-
-if __name__ == "__main__":
-    root = Path(__file__).resolve().parents[1]
-    values_file = Path(sys.argv[1]) if len(sys.argv) > 1 else root / "design/sections.json"
-    values = json.loads(values_file.read_text())
-    layout = db.Layout()
-    layout.dbu = 0.001
-    part, terminals = draw(layout, values)
-
-    # wrapper with labelled terminals
-    top = layout.create_cell("check_capacitors")
-    top.insert(db.CellInstArray(part.cell_index(), db.Trans()))
-    for net, boxes in terminals.items():
-        for box in boxes:
-            top.shapes(layout.layer(30, 2)).insert(box)
-            top.shapes(layout.layer(30, 25)).insert(db.Text(net, db.Trans(box.center())))
-
-    out = root / "build/gds/parts"
-    out.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out / "check_capacitors.gds"))
-
-    import klayout.lay as lay
-    view = lay.LayoutView()
-    view.load_layout(str(out / "check_capacitors.gds"))
-    view.load_layer_props(KLAYOUT_TECH + "/tech/sg13g2.lyp")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(out / "check_capacitors.png"), 600, 600)
-
-    mim = db.Region(top.begin_shapes_rec(layout.layer(36, 0))).area() * layout.dbu ** 2
-    size = part.dbbox()
-    print(f"hiq_capacitors {size.width():.2f} x {size.height():.2f} um, MIM {mim:.1f} um^2")
-    for net, boxes in terminals.items():
-        print(net, [str(box.to_dtype(layout.dbu)) for box in boxes])

@@ -1,21 +1,17 @@
 """Section B's op-amp, one part of section_hiq."""
 
-import json
 import os
 import sys
-from pathlib import Path
 
 KLAYOUT_TECH = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 sys.path += [KLAYOUT_TECH + "/python", KLAYOUT_TECH + "/python/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-ROOT = Path(__file__).resolve().parent.parent
 
 GATPOLY, CONT, METAL1, VIA1, METAL2, VIA2, METAL3 = (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, THICK_OXIDE = (31, 0), (44, 0)
 METAL5, TOPMETAL1 = (67, 0), (126, 0)
-METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 # sizes from cells/opamp.sch (a quad segment is half a device)
 PAIR = dict(w=240, l=0.85, ng=24)
@@ -356,43 +352,3 @@ def draw(layout, values):
     terminals = {net: [box.transformed(shift) for box in boxes] for net, boxes in terminals.items()}
     return part, terminals
 
-
-def check(values, gds, png):
-    """Standalone check: the part in a wrapper that labels every terminal."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    part, terminals = draw(layout, values)
-    wrapper = layout.create_cell("check_opamp")
-    wrapper.insert(db.CellInstArray(part.cell_index(), db.Trans()))
-    pin, label = layout.layer(*METAL3_PIN), layout.layer(*METAL3_TEXT)
-    for net, boxes in terminals.items():
-        for box in boxes:
-            wrapper.shapes(pin).insert(box)
-            wrapper.shapes(label).insert(db.Text(net, db.Trans(box.center())))
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds))
-    picture(gds, png)
-    return layout, part, terminals
-
-
-def picture(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.load_layer_props(KLAYOUT_TECH + "/tech/sg13g2.lyp")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(png), 1200, 600)
-
-
-if __name__ == "__main__":
-    with open(ROOT / "design" / "sections.json") as file:
-        values = json.load(file)
-    folder = ROOT / "build" / "gds" / "parts"
-    layout, part, terminals = check(values, folder / "check_opamp.gds", folder / "check_opamp.png")
-    size = part.dbbox()
-    print(f"hiq_opamp {size.width():.2f} x {size.height():.2f} um")
-    for net, boxes in sorted(terminals.items()):
-        for box in boxes:
-            print(f"  {net:4s} x {box.center().x / 1000:8.3f} um, top {box.top / 1000:.3f} um")

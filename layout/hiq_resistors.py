@@ -1,6 +1,5 @@
 """Section B's rppd array with its trim switches, one part of section_hiq."""
 
-import json
 import os
 import re
 import sys
@@ -19,7 +18,6 @@ SWITCH_SCHEMATIC = ROOT / "cells" / "tgate_hiq.sch"
 ACTIV, GATPOLY, CONT = (1, 0), (5, 0), (6, 0)
 METAL1, VIA1, METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 NWELL, THICK_OXIDE, TEXT = (31, 0), (44, 0), (63, 0)
-METAL3_PIN, METAL3_TEXT = (30, 2), (30, 25)
 
 RESISTORS = ("r1", "r2", "r3")
 
@@ -461,46 +459,3 @@ def draw_switch(layout, sizes):
         drawing.hline(METAL2, min(vias[net]), max(vias[net]), line, LINE, reach=0.15)
     return Switch(cell, width, nmos_height, pmos_height, tb_x, t_x, vias["a"][-1], vias["b"][-1])
 
-
-def check(values, gds, png):
-    """Standalone check: the part in a wrapper that labels every terminal."""
-    layout = db.Layout()
-    layout.dbu = 0.001
-    part, terminals = draw(layout, values)
-    wrapper = layout.create_cell("check_resistors")
-    wrapper.insert(db.CellInstArray(part.cell_index(), db.Trans()))
-    pin, label = layout.layer(*METAL3_PIN), layout.layer(*METAL3_TEXT)
-    for net, boxes in terminals.items():
-        for box in boxes:
-            wrapper.shapes(pin).insert(box)
-            wrapper.shapes(label).insert(db.Text(net, db.Trans(box.center())))
-    gds.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(gds))
-    picture(gds, png)
-    return layout, part, terminals
-
-
-def picture(gds, png):
-    import klayout.lay as lay
-
-    view = lay.LayoutView()
-    view.load_layout(str(gds), True)
-    view.load_layer_props(KLAYOUT_TECH + "/tech/sg13g2.lyp")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(str(png), 1600, 400)
-
-
-if __name__ == "__main__":
-    with open(ROOT / "design" / "sections.json") as file:
-        values = json.load(file)
-    folder = ROOT / "build" / "gds" / "parts"
-    try:
-        layout, part, terminals = check(values, folder / "check_resistors.gds", folder / "check_resistors.png")
-    except SwitchNetlistError as error:
-        sys.exit(f"hiq_resistors: {error}")
-    size = part.dbbox()
-    print(f"hiq_resistors {size.width():.2f} x {size.height():.2f} um")
-    for net, boxes in sorted(terminals.items()):
-        for box in boxes:
-            print(f"  {net:4s} x {box.center().x / 1000:8.3f} um, top {box.top / 1000:.3f} um")

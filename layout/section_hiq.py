@@ -1,5 +1,11 @@
-"""Section B (section_hiq) drawn: cap_cmim array, op-amp and rppd array, joined over the top."""
+"""Section B (section_hiq) drawn: cap_cmim array, op-amp and rppd array, joined over the top.
 
+python3 layout/section_hiq.py writes build/gds/section_hiq.gds; with --part NAME
+it writes one part alone in a wrapper cell check_NAME that labels its
+terminals, for a DRC and LVS check of that part.
+"""
+
+import argparse
 import json
 import os
 import sys
@@ -89,6 +95,31 @@ def draw(layout, values):
     return top
 
 
+PARTS = {"capacitors": hiq_capacitors, "opamp": hiq_opamp, "resistors": hiq_resistors}
+
+
+def check_part(name, values, folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    part, terminals = PARTS[name].draw(layout, values)
+    wrapper = layout.create_cell(f"check_{name}")
+    wrapper.insert(db.CellInstArray(part.cell_index(), db.Trans()))
+    pin, text = PINS[METAL3]
+    for net, boxes in terminals.items():
+        for box in boxes:
+            wrapper.shapes(layout.layer(*pin)).insert(box)
+            wrapper.shapes(layout.layer(*text)).insert(db.Text(net, db.Trans(box.center())))
+    folder.mkdir(parents=True, exist_ok=True)
+    gds = folder / f"check_{name}.gds"
+    layout.write(str(gds))
+    picture(gds, folder / f"check_{name}.png")
+    size = part.dbbox()
+    print(f"hiq_{name} {size.width():.2f} x {size.height():.2f} um, wrote {gds.relative_to(ROOT)}")
+    for net, boxes in sorted(terminals.items()):
+        for box in boxes:
+            print(f"  {net:4s} x {box.center().x / 1000:8.3f} um, top {box.top / 1000:.3f} um")
+
+
 def picture(gds, png):
     import klayout.lay as lay
     view = lay.LayoutView()
@@ -100,7 +131,13 @@ def picture(gds, png):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--part", choices=sorted(PARTS), help="draw one part alone for its own check")
+    arguments = parser.parse_args()
     values = json.loads((ROOT / "design" / "sections.json").read_text())
+    if arguments.part:
+        check_part(arguments.part, values, ROOT / "build" / "gds" / "parts")
+        return 0
     layout = db.Layout()
     layout.dbu = 0.001
     top = draw(layout, values)
@@ -116,4 +153,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except hiq_resistors.SwitchNetlistError as error:
+        sys.exit(f"error: {error}")

@@ -105,6 +105,7 @@ On a fresh machine each of these two commands does its own set-up:
 | `make response` | the main job: trim search and the filter's response at the typical corner |
 | `make fit` | the resistor corrections from the simulated sections (`design/fit_sections.py --extracted` for section B as drawn) |
 | `make crossings` | each block's shortest bench at the crossings that CI leaves out (doc/crossings.rst) |
+| `python3 layout/section_hiq.py --part NAME` | one layout part alone in a labelled wrapper, for its own DRC and LVS |
 | `python3 design/noise_attempts.py` | the noise of design variants within the MIM budget |
 | `make ci` | netlists, the tests, then `signoff run` on every configuration in `signoff/` (what `.ci/run` calls) |
 
