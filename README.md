@@ -52,36 +52,38 @@ OpenROAD flow.
 Section B (section_hiq) is drawn and signed off on its own by
 `signoff run signoff/section_hiq.toml` (DRC, LVS, extraction and its hiq_peak
 row, SIGNOFF PASS). Every row of `signoff/venquad.toml` simulates section B
-extracted and every other block on its schematic. The figures below come
-from `signoff sim signoff/venquad.toml BENCH --corner C` runs on this commit,
-one bench at one corner (mismatch rows with `--samples 40`, the ripple row's
-set with 2 samples, see below); the CI run repeats them all. Corners are typ
-(tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
-105 C, passives bcs).
+extracted and every other block on its schematic. The figures below come from
+one `.ci/run` in a fresh clone of this design (both sign-off runs whole, 14
+minutes on 8 cores), except the schematic noise figure, which comes from
+`python3 design/noise_attempts.py`. Corners are typ (tt, 3.3 V, 27 C), slow
+(ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs).
+Mismatch rows use 40 fixed seeds at typ.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| -0.5 dB edge, code chosen at 27 C and 3.3 V | 19.2 to 20.8 kHz | 19.88 and 20.53 kHz | fast 105 C, typ -40 C |
-| attenuation at 60 kHz | at least 40 dB | 45.1 dB | slow |
-| passband ripple | at most 0.8 dB | 0.515 dB | fast |
-| ripple over the mismatch set | at most 0.8 dB | 0.545 dB | typ, 27 of 40 samples in an interrupted run, 0.534 dB in a 2-sample run |
+| -0.5 dB edge, code chosen at 27 C and 3.3 V | 19.2 to 20.8 kHz | 19.88 and 20.53 kHz | 105 C and typ at -40 C |
+| attenuation at 60 kHz | at least 40 dB | 45.09 dB | slow |
+| passband ripple | at most 0.8 dB | 0.513 dB | fast |
+| ripple over the mismatch set | at most 0.8 dB | 0.545 dB | typ, sample 31 |
 | output offset sigma | at most 3 mV | 1.02 mV | typ, 40 samples |
 | supply current | at most 450 uA | 230 uA | typ |
 | THD, 2 kHz, 1.5 Vpp out, worst code (3) | at most -60 dB (stretch -70) | -79.5 dB | slow |
 | output noise, 10 Hz to 20 kHz, from .noise | at most 80 uVrms (stretch 50) | 123.5 uVrms extracted, 122.2 on the schematic (not met) | typ |
-| settling to 1 mV after a 1 V step | at most 300 us | 266.7 us | typ (schematic section B) |
-| DC gain of the step | -0.6 to -0.4 dB | -0.502 dB | typ (schematic section B) |
-| phase margin, section A / B | at least 55 deg | 85.7 / 70.1 deg | typ (schematic section B) |
+| settling to 1 mV after a 1 V step | at most 300 us | 267.2 us | typ |
+| DC gain of the step | -0.6 to -0.4 dB | -0.498 to -0.496 dB | all corners |
+| phase margin, section A / B | at least 55 deg | 83.7 / 66.5 deg | fast |
+| gain margin, section A / B | at least 10 dB | 36.2 / 43.2 dB | fast |
 | bias start-up error, 1 us and 1 ms ramps | at most 5 % | 2e-5 % | typ |
 | peak gain of section B alone (section_hiq) | 8.7 to 9.3 dB | 8.99 to 9.00 dB | all corners, extracted |
 | model against transistors | at most 0.3 dB | not built | |
 
 Own rows: the trim code lies within 1 to 14 (1, 6 and 13 at slow, typ and
 fast), trim steps within 25 % of R(code) (18.5 % at typ), the f0 of A over f0
-of B moves 0.23 to 0.27 % and Q 0.33 to 0.41 % across codes 1 to 14 (limits
-0.3 and 0.4 %, missed at fast), and Q of both sections lies within 0.06 % of
-design at typ (limit 0.5 %). The crossings that CI leaves out are recorded in
-doc/crossings.rst.
+of B moves at most 0.27 % and Q at most 0.41 % across codes 1 to 14 (limits
+0.3 and 0.4 %, the latter missed at fast), and Q of both sections lies within
+0.06 % of design at typ (limit 0.5 %). The three planted faults (C2B of four
+units, an open start-up branch, a lost substrate tie) are caught. The
+crossings that CI leaves out are recorded in doc/crossings.rst.
 
 What is not met or not built yet stands in `signoff/pending`, which CI
 prints. The noise and THD stretch targets are printed and gate nothing.
