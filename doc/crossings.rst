@@ -6,9 +6,12 @@ fast MOS with fast passives, hot and at 3.6 V. The specification's ranges
 also allow the crossings below, which CI leaves out. ``make crossings`` runs
 each block's shortest bench once at every crossing through
 ``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0`` and
-writes build/crossings/summary.txt. The figures here come from that run on
-the commit that added this page, with section_hiq extracted and every other
-block on its schematic. The response bench searches the trim code at 27 C
+writes build/crossings/summary.txt. The figures here come from one such run,
+with section_hiq extracted and every other block on its schematic. It ran
+before the response bench gained its 10 Tohm shunt and its bisecting search
+for mismatch samples; at typ those changes moved the edge by under 1e-5 and
+left the other response figures as they were, and the crossings were not
+run again. The response bench searches the trim code at 27 C
 and 3.3 V on the crossing's process and passives, then measures at the
 crossing's own supply and temperature.
 
