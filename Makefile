@@ -8,7 +8,7 @@ NETLISTS := $(LEAVES:%=build/cells/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup all netlists sections check-sections fit gds rules test response signoff crossings ci clean
+.PHONY: setup all netlists sections check-sections fit gds rules test response model mismatch-budget datasheet signoff crossings ci clean
 
 all: netlists check-sections gds
 
@@ -51,6 +51,22 @@ test: setup all rules
 # the main job: the filter's response at the typical corner
 response: setup all
 	signoff sim signoff/venquad.toml response --corner typ --samples 0
+
+# the model against the transistors at the typical corner
+model: setup all
+	signoff sim signoff/venquad.toml model --corner typ
+
+# 10,000 model draws at each corner, written to doc/mismatch_budget.rst (outside CI)
+mismatch-budget: setup all
+	$(PYTHON) model/budget.py
+
+# curves at the three corners and noise against temperature, then the plots and the
+# characteristics table from them and from the last make signoff (outside CI)
+datasheet: setup all
+	signoff sim signoff/venquad.toml model response function --corner typ,slow,fast --samples 0 -j 8 \
+		--out build/datasheet/corners
+	signoff sim signoff/venquad.toml model --corner typ --at temp=-40,27,105 -j 3 --out build/datasheet/temperature
+	$(PYTHON) doc/figures.py
 
 signoff: setup all
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \

@@ -136,6 +136,39 @@ Layout of section_hiq
    switch's sizes are read from its netlist, because a layout typed from an
    old switch failed LVS after the switches were halved.
 
+Model
+-----
+
+model/venquad.py holds both sections as three nodal equations each (X, Y
+and the op-amp), with the unit counts read from the section netlists and the
+values from the model bench's block runs at the same corner. The op-amp is a
+three-pole, one-zero fit of its open loop, loaded with its section's R2 and
+C2, within 0.8 % of the run from 1 Hz to 20 MHz at all three corners.
+
+Resistor body capacitance lumped at the ends
+   The first version put half of each resistor's body capacitance (about
+   2.2 fF a unit) at each end. Its gain at 20 kHz read 0.084 dB below the
+   transistors at typ (``signoff sim signoff/venquad.toml model --corner
+   typ``, section_hiq extracted), and 0.037 dB below with no body capacitance
+   at all, so the lumped form overstated the load on X and Y. A row of 30
+   units is an RC line, whose first-order form is C/3 at each end and -C/6
+   across (``line`` in the model). With it the model reads within 0.02 dB at
+   typ, slow and fast.
+
+Offset from the devices' gm
+   The op-amp's input offset sigma comes from the pair's and the mirror's gm
+   and current at the operating point and the kit's mismatch coefficients
+   for threshold, mobility and the absolute W and L errors. The L error of
+   3 nm is taken a device, so the 0.85 um pair carries 0.35 % of current
+   mismatch, 0.17 mV at its gm/I of 21 /V, next to 0.22 mV of threshold per
+   device. The model gives 0.41 mV an op-amp and 1.12 mV at the output at
+   typ, against 1.02 mV from the 40 samples of the dc bench.
+
+One-point AC sweeps
+   An ``ac lin 1`` or ``ac lin 2`` sweep wrote a single row in ngspice 45, so
+   the probes of the block runs sweep three points around 20 kHz and read
+   the middle one.
+
 First cut
 ---------
 

@@ -118,7 +118,7 @@ A single bench at one corner runs with
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf cells (opamp, bias, trimdrv, tgate_lowq, tgate_hiq), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the scripts that type out three of the schematics |
+| `cells/` | xschem leaf cells (opamp, bias, trimdrv, tgate_lowq, tgate_hiq), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the script that types out trimdrv.sch |
 | `layout/` | section_hiq drawn by `section_hiq.py` from its three parts, and `rules.py`, our own LU.b, wide-metal and centroid check |
 | `design/` | section ordering, gain assignment, MFB synthesis and predistortion |
 | `benches/` | ngspice decks and the response command bench |
