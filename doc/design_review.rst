@@ -31,8 +31,9 @@ column names what covers it now, and says so plainly where nothing does yet.
      - Systematic allocations at every corner (Q of A 2 %, Q of B 1.5 %,
        f0 skew 0.5 %, DC gain 0.03 dB, GBW residual 0.05 dB) and mismatch
        sigma of 0.3 % per resistor and 0.1 % per capacitor.
-     - ripple and ripple_mismatch rows; the model's sweep of every sign
-       combination and its 10,000-run budget are not built yet
+     - ripple and ripple_mismatch rows; model_ripple at every corner; the
+       10,000-draw model budget (doc/mismatch_budget.rst, make
+       mismatch-budget)
    * - R3
      - C1B/C2B of 66.7 is under 4Q^2(1 + kB) = 67.2, so no real resistors
        exist, and the larger-R2B root gives 83 uV of noise by itself.
@@ -62,7 +63,8 @@ column names what covers it now, and says so plainly where nothing does yet.
      - C2B of three units, so one extra unit is +33 % (units are now
        0.88 pF, see R9).
      - fault c2b_four_units in signoff/section_hiq.toml, caught by hiq_peak
-       (7.76 dB against 8.7 to 9.3 dB)
+       (7.76 dB against 8.7 to 9.3 dB), and the same patch in
+       signoff/venquad.toml, caught by model_ripple
    * - R7
      - The edge row holds at four supply and temperature crossings, while the
        search measured only at the corner's own point.
@@ -198,3 +200,36 @@ nodal model before the plan was changed.
        lowest channel track and is crossed only by the drops of vref, vss,
        vdd and out.
      - layout/section_hiq.py
+
+Review of the model
+-------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R21
+     - Half of each resistor's body capacitance at each end put the model's
+       gain at 20 kHz 0.084 dB below the transistors at typ, a third of the
+       0.3 dB row.
+     - margin risk on the model row
+     - Each resistor enters the nodal equations as an RC line to first order
+       (C/3 at each end, -C/6 across), 0.02 dB at every corner.
+     - model row at typ, slow and fast; tests/test_model.py (nodal equations
+       against the section polynomials)
+   * - R22
+     - The C2B fault failed only transistor rows, while the specification asks
+       that one planted circuit fault moves a figure of the model.
+     - misses the specification
+     - The model reads C2B's unit count from the section netlist, and the
+       fault patch runs in signoff/venquad.toml against model_ripple.
+     - fault c2b_four_units in signoff/venquad.toml (model ripple 1.52 to
+       1.57 dB at the three corners in the faults check of make signoff);
+       tests/test_model.py (a fourth unit takes the model's ripple above
+       0.8 dB)
+

@@ -145,10 +145,10 @@ def transistor_figures():
     with SIGNOFF_VALUES.open() as handle:
         rows = list(csv.DictReader(handle))
     ripple = [float(row["value"]) for row in rows if row["row"] == "ripple_mismatch"]
-    offset = [float(row["value"]) for row in rows if row["row"] == "offset"]
-    if len(ripple) < 2 or len(offset) < 2:
-        raise ModelError(f"{SIGNOFF_VALUES} holds no mismatch set for ripple_mismatch and offset")
-    return {"samples": len(ripple), "ripple_max_db": max(ripple), "offset_sigma_mv": float(np.std(offset, ddof=1))}
+    offset = [float(row["value"]) for row in rows if row["row"] == "offset" and "sigma" in row["where"]]
+    if len(ripple) < 2 or len(offset) != 1:
+        raise ModelError(f"{SIGNOFF_VALUES} holds no mismatch set for ripple_mismatch or no offset sigma")
+    return {"samples": len(ripple), "ripple_max_db": max(ripple), "offset_sigma_mv": offset[0]}
 
 
 def write_record(results, draws):

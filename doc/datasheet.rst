@@ -1,0 +1,154 @@
+Venquad datasheet
+=================
+
+Venquad is a fourth-order 0.5 dB Chebyshev low-pass filter with its passband
+edge at 20 kHz, built to sit in front of the housekeeping ADC of a
+power-management chip in IHP SG13G2 at 3.3 V. It has two multiple-feedback
+biquads with one two-stage Miller op-amp each. Section A (Q 0.705) runs
+first and section B (Q 2.940) second, and the section gains are set so that
+both op-amp outputs peak at the output's level. The DC gain is -0.5 dB, so
+the passband ripple peaks reach 0 dB. A 4-bit trim scales every filter
+resistor together, and one code a part sets the edge.
+
+Venquad has no digital logic. The trim pins drive a transistor-level
+inverter pair a bit (trimdrv) that holds the transmission gates of the trim
+segments, so there is no RTL view and no OpenROAD flow.
+
+Pins
+----
+
+============  =========  ==============================================
+Pin           Direction  Range
+============  =========  ==============================================
+vdd, vss      supply     3.0 to 3.6 V
+vin           input      vref +- 0.8 V, from a source of at most 1 kohm
+vref          input      vdd/2, from a source of at most 100 ohm
+vout          output     vref +- 0.75 V into 5 pF, no DC load
+trim3..trim0  input      0 or vdd, static; a higher code lowers the edge
+============  =========  ==============================================
+
+Electrical characteristics
+--------------------------
+
+Corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, rppd and
+cap_cmim wcs) and fast (ff, 3.6 V, 105 C, rppd and cap_cmim bcs). The edge is
+also measured at 3.0 and 3.6 V, -40 and 105 C on each process. The trim code
+is chosen at 27 C and 3.3 V for each process, and mismatch rows use the 40
+fixed seeds of the specification at typ. Min and Max are over every run of a
+row. Every row comes from one ``make signoff`` run (``signoff run`` on both
+configurations in signoff/), with section_hiq extracted from its layout and
+every other block on its schematic; "model" marks the figures that the filter
+model computes from that run's block simulations. The noise limit is not met
+(see below), and the Limit column gives the specification's limit or, for the
+model rows, the project's own.
+
+.. include:: characteristics.rst
+   :end-before: .. _noise-temperature:
+
+Typical curves
+--------------
+
+The curves come from ``make datasheet`` (``signoff sim`` of the model,
+response and function benches at the three corners, section_hiq extracted).
+Solid lines are the transistors, dashed lines the model built from the same
+run's block simulations.
+
+.. figure:: gain.png
+
+   Gain at each corner's own supply and temperature, with the code that the
+   model picks at 27 C and 3.3 V (the same code the transistor search
+   picks).
+
+.. figure:: passband.png
+
+   Passband detail of the same runs.
+
+.. figure:: step.png
+
+   Output after a 1 V input step from power-up, code 6 at every corner
+   (function bench).
+
+.. figure:: noise_density.png
+
+   Output noise density at the trimmed code, with the 1 kohm source and the
+   100 ohm vref source.
+
+.. figure:: trim_edge.png
+
+   Edge against trim code at 27 C and 3.3 V on each process (response
+   bench search on transistors, and the model). The shaded band is the
+   specification's edge window.
+
+.. figure:: section_hiq_layout.png
+
+   Layout of section_hiq (section B and its op-amp), drawn by
+   layout/section_hiq.py.
+
+Application notes
+-----------------
+
+Reference and ADC connection
+   vref is the signal ground of both sections. It drives both op-amps'
+   non-inverting inputs and returns C1A and C1B, so it must come from a
+   source of at most 100 ohm. The input current through R1A returns through
+   C1A into that source, so above the passband vout follows vref at the ratio
+   of the vref source resistance to R1A plus the input source. With 100 ohm
+   and 0.94 Mohm that ratio is -79.4 dB, and the transistors reach -78.5 to
+   -80.3 dB at 1 MHz across the corners (the floor of the gain plot, make
+   datasheet). The model holds vref ideal, so its dashed lines keep falling.
+   The ADC must therefore sample vout against vref, not against vss, so that
+   the feedthrough cancels. A vref source of more than 100 ohm raises the
+   floor in proportion and also adds its own noise at the output.
+
+Trim procedure
+   Each part is trimmed once, at 27 C and 3.3 V. The edge falls by about
+   3.4 % a code, so the code whose edge lies nearest 20.06 kHz is found by
+   bisection over the 16 codes (or by measuring the gain at 20 kHz, which
+   falls monotonically with the code) and stored in the chip's fuses or
+   registers that drive trim3..trim0. The corners picked codes 1, 6 and 13 at
+   slow, typ and fast, so the range leaves at least one code spare at each
+   end. Across 10,000 model draws of mismatch at each corner the chosen
+   codes stayed within 6 to 7 at typ, 1 at slow and 13 at fast
+   (doc/mismatch_budget.rst).
+
+Noise against temperature
+   The output noise rises with temperature, mostly because the resistors'
+   4kTR grows with T. At the code chosen at 27 C (code 6 on the typ process)
+   the model bench of make datasheet (``signoff sim signoff/venquad.toml
+   model --corner typ --at temp=-40,27,105``, section_hiq extracted) gives:
+
+   .. include:: characteristics.rst
+      :start-after: .. _noise-temperature:
+
+MIM area and the noise limit
+   Venquad holds 165,281 um^2 of MIM (both sections' cap_cmim units and both
+   op-amps' Cc), 94.6 % of the kit's recommended MIM total for a whole chip
+   (MIM.gR, 174,800 um^2). Within that area the capacitors are about four
+   times smaller than the specification's noise limit needs, so the resistors
+   are four times larger and their thermal noise sets a floor near 120 uVrms.
+   The noise row (80 uVrms at typ) is not met: the filter reads 123.5 uVrms
+   at typ with section_hiq extracted and 122.2 uVrms on the schematic, which
+   is the specification's condition. Three attempts
+   within the area are recorded in the design notes, and a nodal estimate
+   puts the capacitance that 80 uVrms needs at 630 to 730 pF, 2.4 to 2.8
+   times the budget.
+
+Long mismatch budget
+   ``make mismatch-budget`` draws the model 10,000 times at each corner with
+   the kit's local variation of every rppd and cap_cmim unit and each
+   op-amp's offset, and picks each draw's code as the trim procedure does.
+   Every draw met the ripple and edge limits at every corner: the ripple
+   reached at most 0.575, 0.553 and 0.594 dB at typ, slow and fast, the edge
+   stayed within 19.72 to 20.56 kHz, and the output offset sigma was 1.12,
+   1.04 and 1.24 mV. The 40-sample transistor set at typ gave at most
+   0.545 dB of ripple and 1.02 mV of offset sigma. The full table is in the
+   mismatch budget record (doc/mismatch_budget.rst).
+
+Known limits
+------------
+
+* The noise row is not met (see above).
+* The spread of either section's Q across trim codes 1 to 14 is 0.411 % at
+  fast against the project's own 0.4 % row.
+* THD is given at the slow corner only, as the specification asks. The model
+  is linear, so it gives no THD against amplitude or frequency.

@@ -53,37 +53,47 @@ Section B (section_hiq) is drawn and signed off on its own by
 `signoff run signoff/section_hiq.toml` (DRC, LVS, extraction and its hiq_peak
 row, SIGNOFF PASS). Every row of `signoff/venquad.toml` simulates section B
 extracted and every other block on its schematic. The figures below come from
-one `.ci/run` in a fresh clone of this design (both sign-off runs whole, 14
-minutes on 8 cores), except the schematic noise figure, which comes from
-`python3 design/noise_attempts.py`. Corners are typ (tt, 3.3 V, 27 C), slow
-(ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V, 105 C, passives bcs).
-Mismatch rows use 40 fixed seeds at typ.
+one `make signoff` run of this design (both configurations whole, 15 minutes
+on 8 cores), and the same figures are expected from `.ci/run`. The schematic
+noise figure comes from `python3 design/noise_attempts.py`. Corners are typ
+(tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
+105 C, passives bcs). Mismatch rows use 40 fixed seeds at typ. "Transistors"
+means section_hiq extracted with every other block on its schematic, and
+"model" the filter model built from that run's block simulations at the same
+corner.
 
-| Row | Limit | Worst | Where |
-|---|---|---|---|
-| -0.5 dB edge, code chosen at 27 C and 3.3 V | 19.2 to 20.8 kHz | 19.88 and 20.53 kHz | 105 C and typ at -40 C |
-| attenuation at 60 kHz | at least 40 dB | 45.09 dB | slow |
-| passband ripple | at most 0.8 dB | 0.513 dB | fast |
-| ripple over the mismatch set | at most 0.8 dB | 0.545 dB | typ, sample 31 |
-| output offset sigma | at most 3 mV | 1.02 mV | typ, 40 samples |
-| supply current | at most 450 uA | 230 uA | typ |
-| THD, 2 kHz, 1.5 Vpp out, worst code (3) | at most -60 dB (stretch -70) | -79.5 dB | slow |
-| output noise, 10 Hz to 20 kHz, from .noise | at most 80 uVrms (stretch 50) | 123.5 uVrms extracted, 122.2 on the schematic (not met) | typ |
-| settling to 1 mV after a 1 V step | at most 300 us | 267.2 us | typ |
-| DC gain of the step | -0.6 to -0.4 dB | -0.498 to -0.496 dB | all corners |
-| phase margin, section A / B | at least 55 deg | 83.7 / 66.5 deg | fast |
-| gain margin, section A / B | at least 10 dB | 36.2 / 43.2 dB | fast |
-| bias start-up error, 1 us and 1 ms ramps | at most 5 % | 2e-5 % | typ |
-| peak gain of section B alone (section_hiq) | 8.7 to 9.3 dB | 8.99 to 9.00 dB | all corners, extracted |
-| model against transistors | at most 0.3 dB | not built | |
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| -0.5 dB edge, code chosen at 27 C and 3.3 V | 19.2 to 20.8 kHz | 19.88 and 20.53 kHz | slow at 105 C, typ at -40 C | transistors |
+| attenuation at 60 kHz | at least 40 dB | 45.09 dB | slow | transistors |
+| passband ripple | at most 0.8 dB | 0.513 dB | fast | transistors |
+| ripple over the mismatch set | at most 0.8 dB | 0.545 dB | typ, sample 31 | transistors |
+| output offset sigma | at most 3 mV | 1.02 mV | typ, 40 samples | transistors |
+| supply current | at most 450 uA | 230 uA | typ | transistors |
+| THD, 2 kHz, 1.5 Vpp out, worst code (3) | at most -60 dB (stretch -70) | -79.5 dB | slow | transistors |
+| output noise, 10 Hz to 20 kHz, from .noise | at most 80 uVrms (stretch 50) | 123.5 uVrms, not met (122.2 on the schematic) | typ | transistors |
+| settling to 1 mV after a 1 V step | at most 300 us | 267.2 us | typ | transistors |
+| DC gain of the step | -0.6 to -0.4 dB | -0.498 to -0.496 dB | all corners | transistors |
+| phase margin, section A / B | at least 55 deg | 83.7 / 66.5 deg | fast | transistors |
+| gain margin, section A / B | at least 10 dB | 36.2 / 43.2 dB | fast | transistors |
+| bias start-up error, 1 us and 1 ms ramps | at most 5 % | 2e-5 % | typ | transistors |
+| peak gain of section B alone (section_hiq) | 8.7 to 9.3 dB | 8.99 to 9.00 dB | all corners | extracted section_hiq |
+| model against transistors, gain at 20 kHz | at most 0.3 dB | 0.013 to 0.022 dB | all corners | model and transistors |
+| model edge (own row) | 19.2 to 20.8 kHz | 19.90 to 20.54 kHz | all corners and the edge row's extremes | model |
+| model ripple (own row) | at most 0.8 dB | 0.517 to 0.560 dB | all corners | model |
+| model output offset sigma (own row) | at most 3 mV | 1.03 to 1.24 mV | all corners | model |
+| model output noise, printed beside the transistors' | none | 122.4 against 123.5 uVrms (typ), 101.7 / 102.5 (slow), 151.3 / 152.7 (fast) | trimmed code | model and transistors |
 
 Own rows: the trim code lies within 1 to 14 (1, 6 and 13 at slow, typ and
-fast), trim steps within 25 % of R(code) (18.5 % at typ), the f0 of A over f0
-of B moves at most 0.27 % and Q at most 0.41 % across codes 1 to 14 (limits
-0.3 and 0.4 %, the latter missed at fast), and Q of both sections lies within
-0.06 % of design at typ (limit 0.5 %). The three planted faults (C2B of four
-units, an open start-up branch, a lost substrate tie) are caught. The
-crossings that CI leaves out are recorded in doc/crossings.rst.
+fast, the same codes that the model picks), trim steps within 25 % of
+R(code) (18.5 % at typ), the f0 of A over f0 of B moves at most 0.27 % and Q
+at most 0.41 % across codes 1 to 14 (limits 0.3 and 0.4 %, the latter missed
+at fast), and Q of both sections lies within 0.06 % of design at typ (limit
+0.5 %). The planted faults are caught: C2B of four units by hiq_peak (7.76 dB)
+and by the model's ripple (1.52 to 1.57 dB), an open start-up branch by the
+startup row, and a lost substrate tie by layout/rules.py. The crossings that
+CI leaves out are recorded in doc/crossings.rst, the 10,000-draw model budget
+in doc/mismatch_budget.rst, and the datasheet is doc/datasheet.rst.
 
 What is not met or not built yet stands in `signoff/pending`, which CI
 prints. The noise and THD stretch targets are printed and gate nothing.
@@ -91,7 +101,7 @@ prints. The noise and THD stretch targets are printed and gate nothing.
 ## Tools
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the
-kit's OSDI models, xschem, Python 3 with numpy, scipy and pytest, and
+kit's OSDI models, xschem, Python 3 with numpy, scipy, matplotlib (datasheet plots) and pytest, and
 `signoff`, the sign-off command installed on the machine. `signoff run`
 judges every row of `signoff/venquad.limits.toml` (a copy of the locked
 limits) and the project's own rows in `signoff/venquad.toml`. Only a run whose
@@ -105,6 +115,9 @@ On a fresh machine each of these two commands does its own set-up:
 | Command | What it does |
 |---|---|
 | `make response` | the main job: trim search and the filter's response at the typical corner |
+| `make model` | the model bench at the typical corner: block runs, the model and the whole filter at the model's code |
+| `make mismatch-budget` | 10,000 model draws at each corner, written to doc/mismatch_budget.rst (outside CI, about 15 minutes) |
+| `make datasheet` | the datasheet's curves at three corners and noise against temperature, then the plots and doc/characteristics.rst (after `make signoff`) |
 | `make fit` | the resistor corrections from the simulated sections (`design/fit_sections.py --extracted` for section B as drawn) |
 | `make crossings` | each block's shortest bench at the crossings that CI leaves out (doc/crossings.rst) |
 | `python3 layout/section_hiq.py --part NAME` | one layout part alone in a labelled wrapper, for its own DRC and LVS |
@@ -118,12 +131,13 @@ A single bench at one corner runs with
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf cells (opamp, bias, trimdrv, tgate_lowq, tgate_hiq), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the script that types out trimdrv.sch |
+| `cells/` | xschem leaf cells (opamp, bias, tgate_lowq and tgate_hiq drawn by hand, trimdrv typed out), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the script that types out trimdrv.sch |
 | `layout/` | section_hiq drawn by `section_hiq.py` from its three parts, and `rules.py`, our own LU.b, wide-metal and centroid check |
 | `design/` | section ordering, gain assignment, MFB synthesis and predistortion |
-| `benches/` | ngspice decks and the response command bench |
+| `model/` | the filter model (`venquad.py`) and the long mismatch budget (`budget.py`) |
+| `benches/` | ngspice decks and the response, stability and model command benches |
 | `measure/` | measurement code used by the benches |
 | `tests/` | unit tests; `tests/cases/` holds the test decks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design notes, the crossings record and the layout picture |
+| `doc/` | the datasheet with its plots and `figures.py`, which makes them, the design review, design notes, the crossings record and the mismatch budget |
 | `tests/faults/` | the planted faults, each a patch that a sign-off run applies to a copy |
