@@ -5,12 +5,13 @@ import numpy as np
 from measure import MeasureError
 
 
-def rational_fit(freq, response, poles=4, zeros=2, iterations=30):
+def rational_fit(freq, response, poles=4, zeros=2, iterations=30, relative=False):
     """Numerator and denominator in s/w_ref (lowest power first, den[0] = 1) and w_ref.
 
     Sanathanan-Koerner iteration: each pass solves N - H D = 0 in least squares,
     weighted by the last pass's 1/|D|, so the fit converges to the plain error
-    N/D - H rather than to the error times D.
+    N/D - H rather than to the error times D. With relative, every point is
+    also weighted by 1/|H|, for a response that spans decades of gain.
     """
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -24,7 +25,8 @@ def rational_fit(freq, response, poles=4, zeros=2, iterations=30):
         raise MeasureError("frequency must be positive and rise")
     w_ref = 2 * np.pi * np.sqrt(freq[0] * freq[-1])
     s = 2j * np.pi * freq / w_ref
-    weight = np.ones(freq.size)
+    scale = 1 / np.abs(response) if relative else np.ones(freq.size)
+    weight = scale
     for _ in range(iterations):
         columns = [s ** k for k in range(zeros + 1)] + [-response * s ** k for k in range(1, poles + 1)]
         matrix = np.array(columns).T * weight[:, None]
@@ -33,7 +35,7 @@ def rational_fit(freq, response, poles=4, zeros=2, iterations=30):
         solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
         numerator = solution[:zeros + 1]
         denominator = np.concatenate([[1.0], solution[zeros + 1:]])
-        new_weight = 1 / np.abs(np.polyval(denominator[::-1], s))
+        new_weight = scale / np.abs(np.polyval(denominator[::-1], s))
         if np.allclose(new_weight, weight, rtol=1e-10, atol=0):
             break
         weight = new_weight

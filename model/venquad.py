@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from measure import MeasureError
+from measure.poles import rational_fit
 from measure.response import edge_hz, gain_at_db, ripple_db
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -253,27 +253,11 @@ class Amplifier:
         return np.polyval(self.numerator[::-1], x) / np.polyval(self.denominator[::-1], x)
 
 
-def fit_gain(freq, gain, poles=3, zeros=1, iterations=40):
-    """Rational A(jw) by Sanathanan-Koerner iteration, weighted for relative error."""
+def fit_gain(freq, gain, poles=3, zeros=1):
+    """Rational A(jw) fitted for relative error; the worst relative miss comes with it."""
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
-    if freq.size < 2 * (poles + zeros + 1) or not np.all(np.isfinite(gain)):
-        raise MeasureError("too few or non-finite points for the op-amp fit")
-    w_ref = 2 * np.pi * math.sqrt(freq[0] * freq[-1])
-    x = 2j * np.pi * freq / w_ref
-    weight = 1 / np.abs(gain)
-    for _ in range(iterations):
-        columns = [x ** k for k in range(zeros + 1)] + [-gain * x ** k for k in range(1, poles + 1)]
-        matrix = np.array(columns).T * weight[:, None]
-        target = gain * weight
-        stacked = np.vstack([matrix.real, matrix.imag])
-        solution, *_ = np.linalg.lstsq(stacked, np.concatenate([target.real, target.imag]), rcond=None)
-        numerator = solution[:zeros + 1]
-        denominator = np.concatenate([[1.0], solution[zeros + 1:]])
-        new_weight = 1 / (np.abs(np.polyval(denominator[::-1], x)) * np.abs(gain))
-        if np.allclose(new_weight, weight, rtol=1e-10, atol=0):
-            break
-        weight = new_weight
+    numerator, denominator, w_ref = rational_fit(freq, gain, poles, zeros, iterations=40, relative=True)
     amplifier = Amplifier(list(numerator), list(denominator), w_ref)
     error = np.abs(amplifier.gain(2j * np.pi * freq) / gain - 1)
     return amplifier, float(error.max())
