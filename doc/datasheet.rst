@@ -31,16 +31,18 @@ Electrical characteristics
 --------------------------
 
 Corners are typ (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, rppd and
-cap_cmim wcs) and fast (ff, 3.6 V, 105 C, rppd and cap_cmim bcs). The edge is
-also measured at 3.0 and 3.6 V, -40 and 105 C on each process. The trim code
-is chosen at 27 C and 3.3 V for each process, and mismatch rows use the 40
+cap_cmim wcs) and fast (ff, 3.6 V, 105 C, rppd and cap_cmim bcs). The edge row
+is measured at 3.0 and 3.6 V, -40 and 105 C on each process, with the trim
+code chosen at 27 C and 3.3 V for that process. Mismatch rows use the 40
 fixed seeds of the specification at typ. Min and Max are over every run of a
-row. Every row comes from one ``make signoff`` run (``signoff run`` on both
-configurations in signoff/), with section_hiq extracted from its layout and
-every other block on its schematic; "model" marks the figures that the filter
-model computes from that run's block simulations. The noise limit is not met
-(see below), and the Limit column gives the specification's limit or, for the
-model rows, the project's own.
+row, and Typ is the typ process (a range where the row has several runs
+there). Every row comes from one ``make signoff`` run (``signoff run`` on both
+configurations in signoff/). "Transistors" means section_hiq extracted from
+its layout with every other block on its schematic, and "model" the filter
+model built from that run's block simulations at the same corner. The Limit
+column gives the specification's limit. The model's edge, ripple and offset
+are the project's own rows, held to the same limits. The noise limit is not
+met (see below).
 
 .. include:: characteristics.rst
    :end-before: .. _noise-temperature:
@@ -49,7 +51,8 @@ Typical curves
 --------------
 
 The curves come from ``make datasheet`` (``signoff sim`` of the model,
-response and function benches at the three corners, section_hiq extracted).
+response and function benches at the three corners, section_hiq extracted,
+then ``doc/figures.py``).
 Solid lines are the transistors, dashed lines the model built from the same
 run's block simulations.
 
@@ -123,15 +126,14 @@ Noise against temperature
 MIM area and the noise limit
    Venquad holds 165,281 um^2 of MIM (both sections' cap_cmim units and both
    op-amps' Cc), 94.6 % of the kit's recommended MIM total for a whole chip
-   (MIM.gR, 174,800 um^2). Within that area the capacitors are about four
-   times smaller than the specification's noise limit needs, so the resistors
-   are four times larger and their thermal noise sets a floor near 120 uVrms.
-   The noise row (80 uVrms at typ) is not met: the filter reads 123.5 uVrms
-   at typ with section_hiq extracted and 122.2 uVrms on the schematic, which
-   is the specification's condition. Three attempts
-   within the area are recorded in the design notes, and a nodal estimate
-   puts the capacitance that 80 uVrms needs at 630 to 730 pF, 2.4 to 2.8
-   times the budget.
+   (MIM.gR, 174,800 um^2). Within that area the capacitors are about a
+   quarter of the first design's, so the resistors are about four times
+   larger and their thermal noise sets a floor near 120 uVrms. The noise row
+   (80 uVrms at typ) is not met: the filter reads 123.5 uVrms at typ with
+   section_hiq extracted and 122.2 uVrms on the schematic, which is the
+   specification's condition. Three attempts within the area are recorded in
+   the design notes, and a nodal estimate puts the capacitance that 80 uVrms
+   needs at 630 to 730 pF, 2.4 to 2.8 times the budget.
 
 Long mismatch budget
    ``make mismatch-budget`` draws the model 10,000 times at each corner with
@@ -140,7 +142,9 @@ Long mismatch budget
    Every draw met the ripple and edge limits at every corner: the ripple
    reached at most 0.575, 0.553 and 0.594 dB at typ, slow and fast, the edge
    stayed within 19.72 to 20.56 kHz, and the output offset sigma was 1.12,
-   1.04 and 1.24 mV. The 40-sample transistor set at typ gave at most
+   1.04 and 1.24 mV. R and C mismatch alone moves each section's f0 by 0.05
+   to 0.09 % and its Q by 0.03 to 0.05 % (one sigma). The 40-sample
+   transistor set at typ gave at most
    0.545 dB of ripple and 1.02 mV of offset sigma. The full table is in the
    mismatch budget record (doc/mismatch_budget.rst).
 
