@@ -16,6 +16,9 @@ Rtrim0 vss trim0 1k
 
 Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
 Cload vout vss 5p
+* Floating extracted nets made the operating point fall back to a transient
+* one; 10 Tohm from every node lets it converge directly
+.option rshunt=1e13
 .nodeset v(xdut.xbias.vbn)=0.9 v(xdut.xbias.vbp)={vdd-1.1}
 
 .control

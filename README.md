@@ -54,7 +54,7 @@ Section B (section_hiq) is drawn and signed off on its own by
 row, SIGNOFF PASS). Every row of `signoff/venquad.toml` simulates section B
 extracted and every other block on its schematic. The figures below come from
 one `make signoff` run of this design (both configurations whole, 15 minutes
-on 8 cores), and the same figures are expected from `.ci/run`. The schematic
+on 8 cores), and `.ci/run` on a fresh clone wrote the same values. The schematic
 noise figure comes from `python3 design/noise_attempts.py`. Corners are typ
 (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
 105 C, passives bcs). Mismatch rows use 40 fixed seeds at typ. "Transistors"
@@ -72,7 +72,7 @@ corner.
 | supply current | at most 450 uA | 230 uA | typ | transistors |
 | THD, 2 kHz, 1.5 Vpp out, worst code (3) | at most -60 dB (stretch -70) | -79.5 dB | slow | transistors |
 | output noise, 10 Hz to 20 kHz, from .noise | at most 80 uVrms (stretch 50) | 123.5 uVrms, not met (122.2 on the schematic) | typ | transistors |
-| settling to 1 mV after a 1 V step | at most 300 us | 267.2 us | typ | transistors |
+| settling to 1 mV after a 1 V step | at most 300 us | 267.15 us | typ | transistors |
 | DC gain of the step | -0.6 to -0.4 dB | -0.498 to -0.496 dB | all corners | transistors |
 | phase margin, section A / B | at least 55 deg | 83.7 / 66.5 deg | fast | transistors |
 | gain margin, section A / B | at least 10 dB | 36.2 / 43.2 dB | fast | transistors |
