@@ -1,6 +1,11 @@
 # Venquad build, tests and sign-off
 
-PYTHON ?= python3
+# every Python of the project runs from a virtual environment under build/, made from the
+# python3 on PATH, because Debian's own python3 refuses pip outside one (PEP 668)
+HOST_PATH := $(PATH)
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(HOST_PATH)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := opamp bias trimdrv tgate_lowq tgate_hiq
@@ -12,9 +17,14 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: netlists check-sections gds
 
-# Python packages the project imports
-setup:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+# Python packages the project imports, at pinned versions
+setup: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@rm -rf $(VENV)
+	PATH='$(HOST_PATH)' python3 -m venv $(VENV) || { echo "setup: python3 -m venv failed (on Debian, install python3-venv)" >&2; rm -rf $(VENV); exit 1; }
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -25,10 +35,10 @@ build/cells/%.spice: cells/%.sch
 		-o $(CURDIR)/build/cells -N $*.spice $< > build/cells/$*.log 2>&1
 	@grep -q "^\.subckt $* " $@ || { echo "xschem wrote no subcircuit $* (see build/cells/$*.log)"; rm -f $@; exit 1; }
 
-sections:
+sections: setup
 	$(PYTHON) design/sections.py
 
-check-sections:
+check-sections: setup
 	$(PYTHON) design/sections.py --check
 
 # resistor corrections from the transistor-level sections at typ (outside CI)
