@@ -1,6 +1,6 @@
 """Design values of both MFB sections and the netlists typed out from them.
 
-Run from the project root: python3 design/sections.py [--check] [--netlists-only]
+Run from the project root: python3 design/sections.py [--check [--committed FILE]] [--netlists-only]
 It writes cells/section_lowq.spice, cells/section_hiq.spice and
 design/sections.json. With --check it only compares them with what it would
 write, and exits 1 on a difference.
@@ -63,6 +63,10 @@ WIRE_LOADS_F = {
 
 # resistor factors from the transistor-level pole fit (design/fit_sections.py)
 CORRECTIONS = ROOT / "design" / "corrections.json"
+
+
+# numpy and scipy releases move the designed values in their last digits
+CHECK_REL_TOL = 1e-9
 
 
 class DesignError(ValueError):
@@ -235,9 +239,44 @@ def outputs(values=None):
     return files
 
 
+def differences(committed, fresh, path="design"):
+    """Every (relative difference, path) between two design records; a changed structure counts as inf."""
+    if isinstance(fresh, dict):
+        if not isinstance(committed, dict) or set(committed) != set(fresh):
+            return [(float("inf"), path)]
+        return [item for key in fresh for item in differences(committed[key], fresh[key], f"{path}.{key}")]
+    if isinstance(fresh, list):
+        if not isinstance(committed, list) or len(committed) != len(fresh):
+            return [(float("inf"), path)]
+        return [item for index, pair in enumerate(zip(committed, fresh))
+                for item in differences(*pair, f"{path}[{index}]")]
+    numbers = (int, float)
+    if isinstance(fresh, numbers) and not isinstance(fresh, bool):
+        if not isinstance(committed, numbers) or isinstance(committed, bool):
+            return [(float("inf"), path)]
+        scale = max(abs(committed), abs(fresh))
+        return [(abs(committed - fresh) / scale if scale else 0.0, path)]
+    return [] if committed == fresh else [(float("inf"), path)]
+
+
+def check_design(committed_path, fresh, tolerance=CHECK_REL_TOL):
+    """The largest relative difference and its path, or None when every value is within tolerance."""
+    try:
+        committed = json.loads(committed_path.read_text())
+    except FileNotFoundError:
+        raise DesignError(f"{committed_path} is missing")
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise DesignError(f"{committed_path} is not a design record: {error}")
+    found = differences(committed, fresh)
+    worst = max(found, default=(0.0, None))
+    return worst if worst[0] > tolerance else None
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--check", action="store_true", help="compare, write nothing")
+    parser.add_argument("--committed", type=pathlib.Path, default=ROOT / "design" / "sections.json",
+                        help="design record to check against (default design/sections.json)")
     parser.add_argument("--netlists-only", action="store_true",
                         help="type out the netlists from design/sections.json as it stands, without designing")
     arguments = parser.parse_args()
@@ -253,8 +292,18 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"MIM as drawn: {values['mim_um2']:.0f} of {MIM_BUDGET_UM2:.0f} um^2")
+    record = ROOT / "design" / "sections.json"
     for path, text in files.items():
-        if arguments.check:
+        if arguments.check and path == record:
+            try:
+                worst = check_design(arguments.committed, json.loads(text))
+            except DesignError as error:
+                print(f"error: {error}", file=sys.stderr)
+                return 1
+            if worst:
+                stale.append(f"{arguments.committed} ({worst[1]} differs by {worst[0]:.3g} relative, "
+                             f"tolerance {CHECK_REL_TOL:g})")
+        elif arguments.check:
             if not path.exists() or path.read_text() != text:
                 stale.append(path.relative_to(ROOT))
         else:

@@ -142,6 +142,44 @@ def test_generated_sections_match_the_design_script():
     assert run.returncode == 0, run.stderr
 
 
+def check_against(record):
+    return subprocess.run([sys.executable, str(ROOT / "design" / "sections.py"), "--check", "--committed", str(record)],
+                          capture_output=True, text=True)
+
+
+def moved_record(tmp_path, factor):
+    values = json.loads((ROOT / "design" / "sections.json").read_text())
+    values["sections"]["hiq"]["predistorted_ohm"]["r2"] *= factor
+    record = tmp_path / "sections.json"
+    record.write_text(json.dumps(values, indent=2, sort_keys=True) + "\n")
+    return record
+
+
+def test_design_check_names_a_value_moved_by_a_millionth(tmp_path):
+    run = check_against(moved_record(tmp_path, 1 + 1e-6))
+    assert run.returncode == 1
+    assert "design.sections.hiq.predistorted_ohm.r2 differs by 1e-06" in run.stderr
+
+
+def test_design_check_passes_a_value_moved_in_its_last_digits(tmp_path):
+    run = check_against(moved_record(tmp_path, 1 + 1e-13))
+    assert run.returncode == 0, run.stderr
+
+
+def test_design_check_fails_on_a_missing_or_garbled_record(tmp_path):
+    run = check_against(tmp_path / "none.json")
+    assert run.returncode == 1 and "missing" in run.stderr
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"edge_hz": 20000.0, "order": [')
+    run = check_against(garbled)
+    assert run.returncode == 1 and "not a design record" in run.stderr
+    values = json.loads((ROOT / "design" / "sections.json").read_text())
+    del values["sections"]["lowq"]["c1_units"]
+    garbled.write_text(json.dumps(values))
+    run = check_against(garbled)
+    assert run.returncode == 1 and "design.sections.lowq differs by inf" in run.stderr
+
+
 def test_generated_units_give_the_design_values():
     values = json.loads((ROOT / "design" / "sections.json").read_text())
     for name in values["order"]:
