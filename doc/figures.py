@@ -23,7 +23,10 @@ from model.venquad import Blocks, Filter, read_filter  # noqa: E402
 CORNERS = ("typ", "slow", "fast")
 COLOURS = {"typ": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 DATASHEET = ROOT / "build" / "datasheet"
-SIGNOFF_VALUES = ROOT / "build" / "signoff" / "venquad" / "spec" / "values.csv"
+SIGNOFF = ROOT / "build" / "signoff"
+SIGNOFF_VALUES = SIGNOFF / "venquad" / "spec" / "values.csv"
+SIGNOFF_CONFIGS = ("venquad", "section_hiq")
+SIGNED_VERDICTS = ("PASS", "OPEN")
 DOC = ROOT / "doc"
 SIZE = (6.0, 3.4)
 
@@ -192,6 +195,20 @@ def limits():
     return found
 
 
+def check_verdicts(folder, names=SIGNOFF_CONFIGS):
+    """Each signoff run that the datasheet reads must have ended in SIGNOFF PASS or SIGNOFF OPEN."""
+    for name in names:
+        path = folder / name / "report.json"
+        try:
+            verdict = json.loads(path.read_text())["verdict"]
+        except FileNotFoundError:
+            raise SystemExit(f"error: {path} is missing: run make signoff first")
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise SystemExit(f"error: {path} holds no verdict ({error})")
+        if verdict not in SIGNED_VERDICTS:
+            raise SystemExit(f"error: signoff run of {name} ended in SIGNOFF {verdict}, so the datasheet is not built")
+
+
 def characteristics(values_path):
     if not values_path.exists():
         raise SystemExit(f"error: {values_path} is missing: run make signoff first")
@@ -231,7 +248,12 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--datasheet", type=pathlib.Path, default=DATASHEET)
     parser.add_argument("--values", type=pathlib.Path, default=SIGNOFF_VALUES)
+    parser.add_argument("--signoff", type=pathlib.Path, default=SIGNOFF)
+    parser.add_argument("--verdicts", action="store_true", help="only check the signoff runs' verdicts")
     arguments = parser.parse_args()
+    check_verdicts(arguments.signoff)
+    if arguments.verdicts:
+        return
     corners = arguments.datasheet / "corners"
     source = "transistors with section_hiq extracted; model dashed"
     model_runs = corner_runs(corners, "model")
