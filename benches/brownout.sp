@@ -1,0 +1,106 @@
+Venquad brown-out: vdd at 0 V for 10 us with vin and vref held, and the recovery to 1 mV
+.include cells/venquad.spice
+
+.param ramp=10u edge=1u dip=10u
+.param drop_at=600u stop=1400u
+.csparam drop_at={drop_at}
+.csparam back_at={drop_at+edge+dip+edge}
+.csparam stop_at={stop}
+
+Vdd vdd 0 pwl(0 0 {ramp} {vdd}
++ {drop_at} {vdd} {drop_at+edge} 0 {drop_at+edge+dip} 0 {drop_at+edge+dip+edge} {vdd})
+Vss vss 0 0
+Vref ref_source 0 pwl(0 0 {ramp} {vdd/2})
+Rref ref_source vref 100
+Vin in_source 0 pwl(0 0 {ramp} {vdd/2})
+Rin in_source vin 1k
+
+* The code follows the one the response bench picks for each corner's process
+* (1 at slow, 6 at typ, 13 at fast), told apart here by the corner's supply.
+.param code={vdd < 3.15 ? 1 : (vdd < 3.45 ? 6 : 13)}
+.param bit3={floor(code/8)}
+.param bit2={floor(code/4) - 2*floor(code/8)}
+.param bit1={floor(code/2) - 2*floor(code/4)}
+.param bit0={code - 2*floor(code/2)}
+.csparam bit3={bit3}
+.csparam bit2={bit2}
+.csparam bit1={bit1}
+.csparam bit0={bit0}
+
+* trim pins behind 1 kohm from vdd or vss, so they fall with vdd
+Etrim3 trim3_level vss vdd vss {bit3}
+Etrim2 trim2_level vss vdd vss {bit2}
+Etrim1 trim1_level vss vdd vss {bit1}
+Etrim0 trim0_level vss vdd vss {bit0}
+Rtrim3 trim3_level trim3 1k
+Rtrim2 trim2_level trim2 1k
+Rtrim1 trim1_level trim1 1k
+Rtrim0 trim0_level trim0 1k
+
+Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
+Cload vout vss 5p
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save vout vdd xdut.ib_a xdut.ib_b trim3 trim2 trim1 trim0
+tran 0.5u $&stop_at 0 1u
+
+let last = length(time) - 1
+let stopped = time[last]
+if stopped < stop_at - 1n
+  echo "error: the transient stopped at $&stopped s"
+  quit 1
+end
+
+* live bias: each op-amp's ib diode conducts
+let vsg_a = -1
+let vsg_b = -1
+let vsg_a_t = v(vdd) - v(xdut.ib_a)
+let vsg_b_t = v(vdd) - v(xdut.ib_b)
+meas tran vsg_a find vsg_a_t at=$&stop_at
+meas tran vsg_b find vsg_b_t at=$&stop_at
+if vsg_a < 0.5 | vsg_a > 1.6 | vsg_b < 0.5 | vsg_b > 1.6
+  echo "error: the bias is not live (vsg_a $&vsg_a, vsg_b $&vsg_b)"
+  quit 1
+end
+
+* trim pins at their code
+let trim_error = vector(4)
+let trim_error[0] = abs(v(trim0)[last] - bit0*v(vdd)[last])
+let trim_error[1] = abs(v(trim1)[last] - bit1*v(vdd)[last])
+let trim_error[2] = abs(v(trim2)[last] - bit2*v(vdd)[last])
+let trim_error[3] = abs(v(trim3)[last] - bit3*v(vdd)[last])
+if vecmax(trim_error) > 10m
+  echo "error: a trim pin is $&vecmax(trim_error) V off its level"
+  quit 1
+end
+
+* settled value just before the dip
+let settled = -1
+meas tran settled find v(vout) at=$&drop_at
+if settled < 0
+  echo "error: no settled value"
+  quit 1
+end
+let vout_error = abs(v(vout) - settled)
+
+* vout back within 1 mV at the end
+let left = -1
+meas tran left find vout_error at=$&stop_at
+if left < 0 | left > 1m
+  echo "error: vout has not returned within 1 mV of its settled value ($&left V)"
+  quit 1
+end
+
+* last exit from the 1 mV band after vdd is back
+let back = -1
+meas tran back when vout_error=1m fall=last from=$&back_at to=$&stop_at
+if back < 0
+  echo "error: no recovery found"
+  quit 1
+end
+let brownout_recovery_us = 1e6*(back - back_at)
+print brownout_recovery_us
+.endc
+.end
