@@ -233,3 +233,151 @@ Review of the model
        tests/test_model.py (a fourth unit takes the model's ripple above
        0.8 dB)
 
+
+Review of the drawn core and of the plan for the whole filter
+-------------------------------------------------------------
+
+The landed design was measured again with section_hiq drawn: the kit's DRC
+decks run directly on its GDS, its extracted netlist, the operating points,
+swing, supply rejection and leakage on the schematic, and a fresh-machine
+run of CI. The plan for power-down, supply rejection and the whole filter
+drawn was then read and worked on copies of the netlists. Cases that a later
+stage answers stay open here with that stage named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R23
+     - The kit's antenna deck fails section_hiq with 48 errors each on
+       Ant.b_Metal5, Ant.b_TopMetal1 and Ant.b_TopMetal2: C1B's bottom
+       plates put 148,573 um^2 of Metal5 on vref against 408 um^2 of the
+       pair's gate. signoff runs no antenna rules.
+     - blocks tape-out DRC
+     - A kit antenna diode on every gate net that reaches a large plate, and
+       the kit's antenna deck run on every drawn GDS.
+     - open: the whole-filter layout stage; the 'tool:' row in
+       signoff/pending stays until then
+   * - R24
+     - section_hiq is 862.4 x 445.4 um with 38 % of its box empty, y runs
+       235 um, pins sit 29 um inside the cell, and the resistor row's ring
+       is open along one side.
+     - area and margin
+     - Compact floorplan with y at most 60 um, pins on the boundary and
+       closed rings.
+     - open: the whole-filter layout stage
+   * - R25
+     - With vref quiet, vdd reaches vout - vref at -27.8 dB near 21 kHz and
+       -38.2 dB at 2 MHz (typ, schematic), mostly through the switches'
+       n-wells and the trim driver's supply.
+     - no row yet
+     - Switch n-wells and trim inverters on a filtered vdd_sw, own rows
+       psrr_band and psrr_high.
+     - open: the supply-rejection stage (psrr bench)
+   * - R26
+     - Near 2 MHz C1B shorts x to vref, so vdd_sw does nothing there, and the
+       ib lines' capacitance to vss leaves -39.4 dB.
+     - psrr_high missed
+     - About 2 pF from each ib line to vdd at its op-amp, ib routed beside
+       vdd.
+     - open: the supply-rejection stage (psrr_high)
+   * - R27
+     - An RC of 3 Mohm and 10 pF for vdd_sw leaves -43.1 dB at 20 kHz.
+     - psrr_band missed
+     - Corner at or under 1.6 kHz at the low-R, low-C corner, judged with
+       the repaired bias.
+     - open: the supply-rejection stage (psrr_band)
+   * - R28
+     - Drawn as today, the two sections alone take 0.510 mm^2 before the
+       bias, control and straps.
+     - area budget broken
+     - Per-block budgets from drawn outlines (section_hiq about 0.24 mm^2,
+       section_lowq about 0.08 mm^2, bias and control about 0.03 mm^2).
+     - open: the whole-filter layout stage
+   * - R29
+     - On wake-up C1B's charge for vin - vref leaves through R3B into C2B,
+       so vout sits at a rail for 38 to 58 us when vin - vref exceeds
+       0.3 V.
+     - margin on wakeup
+     - The powerdown bench, with saturation, sets the figure. The datasheet
+       says vout swings rail to rail for about 60 us after en rises.
+     - open: the power-down stage (wakeup row)
+   * - R30
+     - vdd_sw's capacitor charges through its resistor after the supply
+       ramp and reads as shutdown current if taken early.
+     - shutdown_current falsely high
+     - Read the current at least seven vdd_sw time constants after the ramp.
+     - open: the power-down and supply-rejection stages
+   * - R31
+     - The dc bench stopped with "timestep too small" at vref in 2 of 60
+       extra mismatch samples (59 and 92), and its bias check then read a
+       stale value and printed an offset of 0.
+     - blocks a larger sample set
+     - A ramp that converges at every sample, and a bias check that fails
+       when its measurement is missing.
+     - dc bench; make offset-samples over 100 samples
+       (doc/offset_samples.rst)
+   * - R32
+     - The op-amp mirror (L = 12 um) and the bias pull-up (100/0.3 um) lie
+       outside the HV models' L range.
+     - margin of unknown size
+     - Every device inside its model's range, with a test over the netlists.
+     - open: the power-down stage (device-range test)
+   * - R33
+     - The model reads section_hiq's schematic while the transistors use the
+       extracted core, and its one compared point sits where the error
+       changes sign.
+     - the model hides a layout effect
+     - The model takes x, y and out's capacitance from the extracted netlist,
+       with an own row on its worst error from 10 Hz to 25 kHz.
+     - open: the model stage on the drawn filter
+   * - R34
+     - ``make setup`` installed into the system Python, which Debian's own
+       python3 refuses (PEP 668).
+     - a newcomer cannot start
+     - A virtual environment under build/, used by every Python of the
+       project.
+     - ``make setup`` and ``.ci/run`` on a clean clone with
+       PATH=/usr/bin:/bin:/usr/local/bin
+   * - R35
+     - On a fresh machine pip brought other numpy and scipy releases, the
+       designed resistors moved in their 14th digit and the exact design
+       check failed CI at once.
+     - CI red on a fresh machine
+     - Every package pinned in requirements.txt, and a design check with a
+       relative tolerance of 1e-9 that names the value that differs most.
+     - tests/test_design.py (a value moved by 1e-6 fails and is named, one
+       moved by 1e-13 passes, a missing or garbled record fails)
+   * - R36
+     - The response bench kept every op and ac as a plot of every node,
+       1.87 GB in one ngspice at typ, while CI runs eight at once.
+     - CI and design runs can be killed
+     - Every bench saves only what it reads and destroys each plot once it
+       is written out.
+     - peak resident size of every bench at typ, before and after, in
+       doc/design_notes.rst
+   * - R37
+     - Shutdown limits of 100 nA at typ and 2 uA at fast sit far above what
+       the devices leak, so a bias sink left half on would pass.
+     - a weak row hides a fault
+     - shutdown_current at most 10 nA at typ and 100 nA at every corner.
+     - open: the power-down stage (shutdown_current and the planted enable
+       fault)
+   * - C4
+     - vin held at a rail for 1 ms saturates both op-amps, and the filter
+       must come back within the settling budget after the release.
+     - margin on recovery
+     - Own row overload_recovery, at most 330 us at every corner.
+     - overload bench (benches/overload.sp)
+   * - C5
+     - A 10 us drop of vdd to 0 V stops the bias, and it must restart
+       through its start-up branch while the trim pins fall with vdd.
+     - margin on recovery
+     - Own row brownout_recovery, at most 450 us at every corner, failing
+       when the bias is not live at the end.
+     - brownout bench (benches/brownout.sp)
