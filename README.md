@@ -55,7 +55,7 @@ row, SIGNOFF PASS). Every row of `signoff/venquad.toml` simulates section B
 extracted and every other block on its schematic. The figures below come from
 one `make signoff` run of this design (both configurations whole, 15 minutes
 on 8 cores), and `.ci/run` on a fresh clone wrote the same values. The schematic
-noise figure comes from `python3 design/noise_attempts.py`. Corners are typ
+noise figure comes from `build/venv/bin/python3 design/noise_attempts.py`. Corners are typ
 (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
 105 C, passives bcs). Mismatch rows use 40 fixed seeds at typ. "Transistors"
 means section_hiq extracted with every other block on its schematic, and
@@ -101,16 +101,37 @@ prints. The noise and THD stretch targets are printed and gate nothing.
 ## Tools
 
 The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with the
-kit's OSDI models, xschem, Python 3 with numpy, scipy, matplotlib (datasheet plots) and pytest, and
+kit's OSDI models, xschem, KLayout with its Python module (`PYTHON_EXE`),
+Python 3.11 or newer with its venv module (Debian's python3-venv), and
 `signoff`, the sign-off command installed on the machine. `signoff run`
 judges every row of `signoff/venquad.limits.toml` (a copy of the locked
 limits) and the project's own rows in `signoff/venquad.toml`. Only a run whose
 last line is SIGNOFF PASS is signed off. While rows stand in `signoff/pending`
 the verdict is SIGNOFF OPEN.
 
-## Use
+## Set-up
 
-On a fresh machine each of these two commands does its own set-up:
+Every Python of the project runs in a virtual environment, `build/venv`,
+which `make setup` makes from the python3 on PATH and fills with the exact
+versions in `requirements.txt` (numpy, scipy, matplotlib, pytest and what
+they need). We pin them because a newer numpy or scipy moves the designed
+resistors in their last digits. Debian's own python3 refuses pip outside a
+virtual environment (PEP 668), so nothing is installed into the system
+Python. On a fresh clone the two commands are:
+
+```
+make setup
+make ci
+```
+
+`make ci` builds the netlists and the GDS, runs the tests, then
+`signoff run` on every configuration in `signoff/`, and is what `.ci/run`
+calls after it has installed python3-venv where python3 cannot make a virtual
+environment. Every other make target does its own set-up first. Outside make,
+put the environment first on PATH (`export PATH=$PWD/build/venv/bin:$PATH`),
+so that signoff's bench commands find its python3.
+
+## Use
 
 | Command | What it does |
 |---|---|
@@ -120,8 +141,8 @@ On a fresh machine each of these two commands does its own set-up:
 | `make datasheet` | the datasheet's curves at three corners and noise against temperature, then the plots and doc/characteristics.rst (after `make signoff`) |
 | `make fit` | the resistor corrections from the simulated sections (`design/fit_sections.py --extracted` for section B as drawn) |
 | `make crossings` | each block's shortest bench at the crossings that CI leaves out (doc/crossings.rst) |
-| `python3 layout/section_hiq.py --part NAME` | one layout part alone in a labelled wrapper, for its own DRC and LVS |
-| `python3 design/noise_attempts.py` | the noise of design variants within the MIM budget |
+| `$PYTHON_EXE layout/section_hiq.py --part NAME` | one layout part alone in a labelled wrapper, for its own DRC and LVS |
+| `build/venv/bin/python3 design/noise_attempts.py` | the noise of design variants within the MIM budget |
 | `make ci` | netlists, the tests, then `signoff run` on every configuration in `signoff/` (what `.ci/run` calls) |
 
 A single bench at one corner runs with
