@@ -10,6 +10,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := opamp bias trimdrv tgate_lowq tgate_hiq
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
+# at most eight ngspice at once, the machine's memory budget for simulation
+JOBS := $(shell n=$$(nproc); [ "$$n" -lt 8 ] && echo "$$n" || echo 8)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
@@ -77,13 +79,13 @@ mismatch-budget: setup all
 # ignored here; doc/figures.py fails on any run that left no data
 datasheet: setup all
 	$(PYTHON) doc/figures.py --verdicts
-	-signoff sim signoff/venquad.toml model response function --samples 0 -j 8 --out build/datasheet/corners
+	-signoff sim signoff/venquad.toml model response function --samples 0 -j $(JOBS) --out build/datasheet/corners
 	-signoff sim signoff/venquad.toml model --corner typ --at temp=-40,27,105 -j 3 --out build/datasheet/temperature
 	$(PYTHON) doc/figures.py
 
 signoff: setup all
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
-		signoff run $$config || status=1; \
+		signoff run -j $(JOBS) $$config || status=1; \
 	done; exit $$status
 
 # each block's shortest bench at the crossings that the sign-off corners leave out (outside CI)
