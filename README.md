@@ -77,6 +77,8 @@ corner.
 | phase margin, section A / B | at least 55 deg | 83.7 / 66.5 deg | fast | transistors |
 | gain margin, section A / B | at least 10 dB | 36.2 / 43.2 dB | fast | transistors |
 | bias start-up error, 1 us and 1 ms ramps | at most 5 % | 2e-5 % | typ | transistors |
+| overload recovery to 1 mV, vin 1 ms at either rail (own row) | at most 330 us | 297.5 us (269.9 slow, 290.4 typ) | fast | transistors, overload bench |
+| brown-out recovery to 1 mV, vdd 10 us at 0 V (own row) | at most 450 us | 377.0 us (362.7 slow, 367.8 typ) | fast | transistors, brownout bench |
 | peak gain of section B alone (section_hiq) | 8.7 to 9.3 dB | 8.99 to 9.00 dB | all corners | extracted section_hiq |
 | model against transistors, gain at 20 kHz | at most 0.3 dB | 0.013 to 0.022 dB | all corners | model and transistors |
 | model edge (own row) | 19.2 to 20.8 kHz | 19.90 to 20.54 kHz | all corners and the edge row's extremes | model |
@@ -84,6 +86,9 @@ corner.
 | model output offset sigma (own row) | at most 3 mV | 1.03 to 1.24 mV | all corners | model |
 | model output noise, printed beside the transistors' | none | 122.4 against 123.5 uVrms (typ), 101.7 / 102.5 (slow), 151.3 / 152.7 (fast) | trimmed code | model and transistors |
 
+The overload and brown-out figures come from
+`signoff sim signoff/venquad.toml overload brownout --samples 0` at each
+corner (the commit that added both benches), with each corner's trim code.
 Own rows: the trim code lies within 1 to 14 (1, 6 and 13 at slow, typ and
 fast, the same codes that the model picks), trim steps within 25 % of
 R(code) (18.5 % at typ), the f0 of A over f0 of B moves at most 0.27 % and Q
