@@ -34,6 +34,7 @@ Rload_a vdd ib_a 100k
 .nodeset v(xbias.vbn)=0.9 v(xbias.vbp)={vdd-1.1}
 .control
 set num_threads=1
+save v(vdd) v(ib_b) v(out)
 op
 * live bias: the op-amp's ib diode conducts
 let vsg_b = v(vdd) - v(ib_b)
@@ -41,6 +42,7 @@ if vsg_b < 0.5 | vsg_b > 1.6
   echo "error: the bias is not live (vsg_b $&vsg_b)"
   quit 1
 end
+destroy all
 ac dec 400 2k 60k
 let gain = db(v(out))
 meas ac hiq_peak_db max gain

@@ -23,6 +23,8 @@ Cload vout vss 5p
 
 .control
 set num_threads=1
+* a spectrum and a total must be saved too, or ngspice skips the noise analysis
+save v(vdd) v(xdut.ib_a) v(xdut.ib_b) onoise_spectrum onoise_total
 op
 * live bias: each op-amp's ib diode conducts
 let vsg_a = v(vdd) - v(xdut.ib_a)
@@ -31,6 +33,7 @@ if vsg_a < 0.5 | vsg_a > 1.6 | vsg_b < 0.5 | vsg_b > 1.6
   echo "error: the bias is not live (vsg_a $&vsg_a, vsg_b $&vsg_b)"
   quit 1
 end
+destroy all
 noise v(vout) Vin dec 50 10 20k
 setplot noise2
 let vn_uvrms = 1e6*onoise_total

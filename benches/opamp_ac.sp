@@ -21,11 +21,13 @@ Rspare_fb spare_out spare_inn 1k
 
 .control
 set num_threads=1
+save i(Vdd) v(out) v(inn) i(Vac)
 op
 if -i(Vdd) < 1e-6
   echo "error: the operating point has no bias current"
   quit 1
 end
+destroy all
 ac dec 50 1 1g
 let loop = -v(out)/v(inn)
 let magnitude = db(loop)

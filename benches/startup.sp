@@ -24,6 +24,7 @@ Cload_b out_b vss 5p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
+save i(Vdd_a) i(Vdd_b) v(ramp_node)
 op
 let live_a = -i(Vdd_a)
 let live_b = -i(Vdd_b)
