@@ -136,6 +136,39 @@ Layout of section_hiq
    switch's sizes are read from its netlist, because a layout typed from an
    old switch failed LVS after the switches were halved.
 
+Fresh machine and recovery
+--------------------------
+
+Design record moved in its last digits
+   On a fresh machine pip brought numpy 2.4.6 and scipy 1.17.1 under an
+   unpinned requirements file, the designed resistors moved in their 14th
+   digit (996630.1953392964 against 996630.1953393106 ohm), and the exact
+   comparison of ``design/sections.py --check`` failed CI 11 s in. Every
+   package is now pinned in requirements.txt and installed by ``make setup``
+   into build/venv, and the check compares the design record with a
+   relative tolerance of 1e-9 and names the value that differs most. The
+   netlists, which carry rounded values, are still compared as text.
+
+pip refused by Debian's python3
+   ``make setup`` installed into whatever python3 came first, and Debian's
+   own python3 refuses that (PEP 668, externally-managed-environment). The
+   virtual environment is made from the python3 on PATH, so the same
+   commands work with Debian's python3 and with a separately installed one.
+
+Overload and brown-out
+   With vin held at either rail for 1 ms through its 1 kohm, section A
+   leaves its rail about 7 us after vin returns and section B about 14 us
+   after (taken 0.1 V off the rail). From then on vout settles like a step
+   response and is within 1 mV of its earlier value 269.9 to 297.5 us after
+   the release, with no shift afterwards (overload bench, slow, typ and fast,
+   section_hiq extracted). When vdd drops to 0 V for 10 us the trim pins fall
+   with it, both bias lines are back within 5 % about 1 us after vdd starts
+   rising, vout stays near a rail for about 50 us and is within 1 mV after
+   362.7 to 377.0 us against the 450 us row (brownout bench, same runs). Both
+   decks take each corner's trim code from the supply, because a deck sees
+   no other trace of its corner, and fail when the transient stopped early,
+   the bias is not live at the end or a measure found nothing.
+
 Model
 -----
 
