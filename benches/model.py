@@ -184,13 +184,27 @@ def condition_steps(label, vdd, temp, names, pair, mirror):
         lines += [f"let value = 0.01 / abs(i(Vs{index}))", f"echo \"result {label} switch {cell} ohm $&value\""]
     currents = [f"i(Vb{index})" for index in names["unit"].values()] + \
                [f"i(Vc{index})" for index in names["cap"].values()]
-    lines += ["setplot const", f"ac lin 3 {0.999 * PROBE_HZ:g} {1.001 * PROBE_HZ:g}", f"wrdata {label}_probes.txt {' '.join(currents)}",
-              "setplot const", f"ac {AMP_SWEEP}",
-              f"wrdata {label}_amp.txt " + " ".join(f"v(out_{name}) v(inn_{name}) i(Vac_{name})" for name in SECTIONS)]
+    lines += ["destroy all", f"ac lin 3 {0.999 * PROBE_HZ:g} {1.001 * PROBE_HZ:g}",
+              f"wrdata {label}_probes.txt {' '.join(currents)}", "destroy all",
+              f"ac {AMP_SWEEP}", f"wrdata {label}_amp.txt " + " ".join(amplifier_vectors()), "destroy all"]
     for name in SECTIONS:
-        lines += ["setplot const", f"noise v(out_{name}) Vac_{name} {NOISE_SWEEP}", f"setplot previous",
-                  f"wrdata {label}_noise_{name}.txt inoise_spectrum"]
+        lines += [f"noise v(out_{name}) Vac_{name} {NOISE_SWEEP}", "setplot previous",
+                  f"wrdata {label}_noise_{name}.txt inoise_spectrum", "destroy all"]
     return lines
+
+
+def amplifier_vectors():
+    return [vector for name in SECTIONS for vector in (f"v(out_{name})", f"v(inn_{name})", f"i(Vac_{name})")]
+
+
+def block_saves(names):
+    """The vectors that the block runs read; ngspice keeps no others."""
+    vectors = ["v(vdd)"] + [f"v(ib_{name})" for name in SECTIONS]
+    vectors += [f"i(Vr{index})" for index in names["unit"].values()]
+    vectors += [f"i(Vs{index})" for index in names["switch"].values()]
+    vectors += [f"i(Vb{index})" for index in names["unit"].values()]
+    vectors += [f"i(Vc{index})" for index in names["cap"].values()]
+    return "save " + " ".join(vectors + amplifier_vectors() + ["inoise_spectrum", "inoise_total"])
 
 
 def read_results(log, label):
@@ -252,7 +266,7 @@ def run_blocks(folder, environment, sections, conditions):
     pair, mirror = opamp_devices(environment["SIGNOFF_NETLIST"])
     amplifiers = "\n\n".join(AMPLIFIER.format(name=name, ohm=load_of(sections, name)[0],
                                               farad=load_of(sections, name)[1]) for name in SECTIONS)
-    steps = []
+    steps = [block_saves(names)]
     for label, (vdd, temp) in conditions.items():
         steps += condition_steps(label, vdd, temp, names, pair, mirror)
     deck = BLOCK_DECK.format(header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
@@ -273,7 +287,9 @@ def transistor_run(folder, environment, code, vdd, temp):
     """The whole filter at the code: band sweeps, a wide sweep and the output noise."""
     sweeps = {part: (sweep, "v(vout)") for part, sweep in FINAL_SWEEPS.items()}
     sweeps["wide"] = (WIDE_SWEEP, "v(vout)")
-    steps = [code_step("transistor", code, vdd, temp, sweeps),
+    # With a save list in force, ngspice skips a noise analysis unless the list
+    # names a vector of both its plots, the spectrum and the total.
+    steps = ["save onoise_spectrum onoise_total", code_step("transistor", code, vdd, temp, sweeps),
              f"noise v(vout) Vin {NOISE_SWEEP}",
              "setplot previous", "wrdata transistor_noise.txt onoise_spectrum",
              "setplot next", "let value = 1e6 * onoise_total", "echo \"result transistor noise uvrms $&value\""]

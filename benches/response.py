@@ -75,12 +75,16 @@ Cload vout vss 5p
 
 .control
 set num_threads=1
+save v(vdd) v(xdut.ib_a) v(xdut.ib_b) v(xdut.mid) v(vout)
 {steps}
 .endc
 .end
 """
 
 
+# ngspice keeps every op and ac as a plot until it is destroyed. The deck saves
+# only the nodes read here and each step destroys its plots once written out,
+# because the 16-code search otherwise grew to 1.9 GB.
 def code_step(name, code, vdd, temp, sweeps):
     """Control lines that set one code, supply and temperature, check the bias and run each sweep."""
     lines = [f"option temp={temp}", f"alter Vdd dc={vdd}", f"alter Vref dc={vdd / 2}", f"alter Vin dc={vdd / 2}"]
@@ -95,10 +99,10 @@ def code_step(name, code, vdd, temp, sweeps):
         f"  echo \"error: bias not live at code {code}, {vdd} V, {temp} C: vsg_a $&vsg_a vsg_b $&vsg_b\"",
         "  quit 1",
         "end",
-        "setplot const",
+        "destroy all",
     ]
     for suffix, (sweep, vectors) in sweeps.items():
-        lines += [f"ac {sweep}", f"wrdata {name}_{suffix}.txt {vectors}", "setplot const"]
+        lines += [f"ac {sweep}", f"wrdata {name}_{suffix}.txt {vectors}", "destroy all"]
     return "\n".join(lines)
 
 

@@ -63,6 +63,7 @@ Cload_b vout_b vss 5p
 
 .control
 set num_threads=1
+save v(vdd) v(ib_a1) v(ib_b1) v(ib_a2) v(ib_b2) v(mid_a) v(vout_b) i(Vprobe_a) i(Vprobe_b)
 op
 * live bias in both set-ups: each op-amp's ib diode conducts
 let vsg = vector(4)
@@ -76,6 +77,7 @@ if vsg_min < 0.5 | vsg_max > 1.6
   echo "error: a bias is not live (vsg from $&vsg_min to $&vsg_max)"
   quit 1
 end
+destroy all
 ac dec 40 10 2g
 let va1 = v(mid_a)
 let ia1 = i(Vprobe_a)
@@ -87,6 +89,7 @@ alter Iprobe_a acmag=1
 alter Iprobe_b acmag=1
 ac dec 40 10 2g
 wrdata probe.txt ac1.va1 ac1.ia1 v(mid_a) i(Vprobe_a) ac1.vb1 ac1.ib1 v(vout_b) i(Vprobe_b)
+destroy all
 .endc
 .end
 """
