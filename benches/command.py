@@ -8,6 +8,9 @@ import sys
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 
 
+FAILURE_SIGNS = ("error", "analysis not run", "no such vector")
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -29,8 +32,11 @@ def ngspice(folder, deck, title, transient_op=True):
     """Run one deck in batch mode; any error, or with transient_op False a fallback op, fails."""
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     (folder / f"{deck.stem}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in run.stdout.lower().replace("errors: 0", ""):
-        failures = [line for line in (run.stdout + run.stderr).splitlines() if "error" in line.lower()]
+    # ngspice prints a skipped analysis or a missing vector on stderr, with no "error" in it
+    text = (run.stdout + run.stderr).lower().replace("errors: 0", "")
+    if run.returncode != 0 or any(sign in text for sign in FAILURE_SIGNS):
+        failures = [line for line in (run.stdout + run.stderr).splitlines()
+                    if any(sign in line.lower() for sign in FAILURE_SIGNS)]
         raise BenchError(f"ngspice failed in {title}: " + "; ".join(failures[:5]))
     if not transient_op and "transient op started" in run.stdout.lower():
         raise BenchError(f"an operating point in {title} fell back to a transient one")
