@@ -155,6 +155,46 @@ pip refused by Debian's python3
    virtual environment is made from the python3 on PATH, so the same
    commands work with Debian's python3 and with a separately installed one.
 
+Every plot kept in memory
+   ngspice keeps every analysis of a .control block as a plot of every node
+   until it is destroyed. The trim search runs an op and two ac sweeps at
+   each of 17 codes on the whole filter, so one ngspice grew to 1.87 GB at
+   typ, and a CI run holds eight benches at once on a 24 GB machine with no
+   swap. Every bench now names the vectors it reads in a save line before
+   its first analysis and destroys each plot once it is written out. Note
+   that with a save list in force a noise analysis runs only if the list
+   names a spectrum and a total vector (for example ``onoise_spectrum
+   onoise_total``), and otherwise ngspice skips it with a message on
+   stderr, which the command benches now treat as a failure. The printed
+   figures and data files of every changed bench are identical to the last
+   digit. Peak resident size of the largest ngspice of each bench, one
+   ``signoff sim signoff/venquad.toml BENCH --corner typ --samples 0`` run
+   each (hiq from signoff/section_hiq.toml), section_hiq extracted, with
+   each ngspice timed by ``/usr/bin/time``:
+
+   =========  ============  ===========  ===========  ==========
+   Bench      Before (MB)   After (MB)   Wall before  Wall after
+   =========  ============  ===========  ===========  ==========
+   response   1,869         38           9:02         9:42
+   model      251           36           0:16         0:18
+   stability  279           62           2:07         2:07
+   dc         37            37           0:17         0:22
+   thd        38            38           1:35         1:43
+   noise      38            37           0:11         0:13
+   function   37            37           0:23         0:29
+   startup    27            21           0:03         0:03
+   opamp_ac   21            21           0:01         0:01
+   hiq        73            32           0:09         0:13
+   =========  ============  ===========  ===========  ==========
+
+   The wall times moved with the load of other runs on the machine, and thd
+   and function, whose decks did not change, slowed as much. Run side by
+   side under the same load the old and new search decks took 117.6 s and
+   106.7 s. The dc bench already saved only what it read, and its after
+   figure is that of its new deck (tighter truncation through the bias
+   start-up). The overload and brownout benches peak at
+   136 MB of signoff's own process and less in ngspice.
+
 Overload and brown-out
    With vin held at either rail for 1 ms through its 1 kohm, section A
    leaves its rail about 7 us after vin returns and section B about 14 us
