@@ -15,7 +15,7 @@ JOBS := $(shell n=$$(nproc); [ "$$n" -lt 8 ] && echo "$$n" || echo 8)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup all netlists sections check-sections fit gds rules test response model mismatch-budget datasheet signoff crossings ci clean
+.PHONY: setup all netlists sections check-sections fit gds rules test response model mismatch-budget offset-samples datasheet signoff crossings ci clean
 
 all: netlists check-sections gds
 
@@ -71,6 +71,10 @@ model: setup all
 # 10,000 model draws at each corner, written to doc/mismatch_budget.rst (outside CI)
 mismatch-budget: setup all
 	$(PYTHON) model/budget.py
+
+# the dc bench over 100 mismatch samples at typ, written to doc/offset_samples.rst (outside CI)
+offset-samples: setup all
+	$(PYTHON) benches/dc_samples.py
 
 # curves at the three corners and noise against temperature, then the plots and the
 # characteristics table from them and from the last make signoff (outside CI); it stops unless

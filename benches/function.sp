@@ -23,6 +23,15 @@ Cload vout vss 5p
 set num_threads=1
 save vout vref in_source vdd xdut.ib_a xdut.ib_b
 tran 0.5u 1.2m 0 1u
+* the run must reach its end, and a failed meas keeps its old value
+let end_time = time[length(time) - 1]
+if end_time < 1.2m - 1n
+  echo "error: the transient stopped at $&end_time s"
+  quit 1
+end
+let vsg_a = 0
+let vsg_b = 0
+
 * live bias: each op-amp's ib diode conducts
 let vsg_a_t = v(vdd) - v(xdut.ib_a)
 let vsg_b_t = v(vdd) - v(xdut.ib_b)
