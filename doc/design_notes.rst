@@ -125,6 +125,21 @@ Time step too small in three mismatch samples
    the same offset (0.570 mV), while an rshunt moved it to 0.383 mV. The dc
    bench now ramps over 50 us.
 
+Time step too small beyond the 40 CI samples
+   With section_hiq extracted, the dc bench stopped 14.2 us into its 50 us
+   ramp in samples 59 and 92 of 100 (trouble at vref), where the bias core
+   kicks on near 0.9 V of supply. A 100 us ramp ran both through but stopped
+   in 11 other samples, and trap integration stopped in samples 51 and 86
+   and moved offsets by up to 0.0026 mV. Gear with trtol=1 (default 7) ran
+   all 100, with offsets within 0.0001 mV of the old runs, at about 40 %
+   more run time. The bench's own check had missed the stopped runs,
+   because an avg over a window past the end reads 0 without failing and a
+   failed find leaves no vector for the if to test. The dc, thd and function
+   benches now require the transient to reach its end and start each figure
+   at a value that its check rejects. ``make offset-samples`` gives an
+   offset sigma of 1.048 mV over 100 samples with none failed
+   (doc/offset_samples.rst).
+
 Layout of section_hiq
    The drawn core passed DRC, LVS and extraction through signoff
    (``signoff run signoff/section_hiq.toml``). The kit's deck, run on small

@@ -318,10 +318,11 @@ stage answers stay open here with that stage named.
        extra mismatch samples (59 and 92), and its bias check then read a
        stale value and printed an offset of 0.
      - blocks a larger sample set
-     - A ramp that converges at every sample, and a bias check that fails
-       when its measurement is missing.
-     - dc bench; make offset-samples over 100 samples
-       (doc/offset_samples.rst)
+     - Gear with trtol=1 through the bias start-up (a 100 us ramp and trap
+       integration each stopped in other samples), and a bias check that
+       fails when the transient stopped early or a measure is missing.
+     - dc bench; ``make offset-samples`` ran all 100 samples, sigma
+       1.048 mV (doc/offset_samples.rst)
    * - R32
      - The op-amp mirror (L = 12 um) and the bias pull-up (100/0.3 um) lie
        outside the HV models' L range.
