@@ -142,6 +142,7 @@ so that signoff's bench commands find its python3.
 |---|---|
 | `make response` | the main job: trim search and the filter's response at the typical corner |
 | `make model` | the model bench at the typical corner: block runs, the model and the whole filter at the model's code |
+| `make offset-samples` | the dc bench over 100 mismatch samples at typ, written to doc/offset_samples.rst (outside CI, about 10 minutes on three cores) |
 | `make mismatch-budget` | 10,000 model draws at each corner, written to doc/mismatch_budget.rst (outside CI, about 15 minutes) |
 | `make datasheet` | the datasheet's curves at three corners and noise against temperature, then the plots and doc/characteristics.rst (after `make signoff`) |
 | `make fit` | the resistor corrections from the simulated sections (`design/fit_sections.py --extracted` for section B as drawn) |
