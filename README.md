@@ -53,8 +53,9 @@ Section B (section_hiq) is drawn and signed off on its own by
 `signoff run signoff/section_hiq.toml` (DRC, LVS, extraction and its hiq_peak
 row, SIGNOFF PASS). Every row of `signoff/venquad.toml` simulates section B
 extracted and every other block on its schematic. The figures below come from
-one `make signoff` run of this design (both configurations whole, 15 minutes
-on 8 cores), and `.ci/run` on a fresh clone wrote the same values. The schematic
+`.ci/run` on a fresh clone of this design with an empty HOME and Debian's
+python3 first on PATH (both configurations whole, 13 min 52 s on 8 cores),
+and earlier `make signoff` runs wrote the same values. The schematic
 noise figure comes from `build/venv/bin/python3 design/noise_attempts.py`. Corners are typ
 (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
 105 C, passives bcs). Mismatch rows use 40 fixed seeds at typ. "Transistors"
@@ -86,9 +87,9 @@ corner.
 | model output offset sigma (own row) | at most 3 mV | 1.03 to 1.24 mV | all corners | model |
 | model output noise, printed beside the transistors' | none | 122.4 against 123.5 uVrms (typ), 101.7 / 102.5 (slow), 151.3 / 152.7 (fast) | trimmed code | model and transistors |
 
-The overload and brown-out figures come from
+The overload and brown-out benches use each corner's trim code, and
 `signoff sim signoff/venquad.toml overload brownout --samples 0` at each
-corner (the commit that added both benches), with each corner's trim code.
+corner gave the same figures as the CI run.
 Own rows: the trim code lies within 1 to 14 (1, 6 and 13 at slow, typ and
 fast, the same codes that the model picks), trim steps within 25 % of
 R(code) (18.5 % at typ), the f0 of A over f0 of B moves at most 0.27 % and Q
