@@ -54,6 +54,13 @@ CODE_CENTRE = 6.5
 # switch cell of each section, sized for its resistors
 SWITCHES = {"lowq": "tgate_lowq", "hiq": "tgate_hiq"}
 
+# dantenna on vref, side of its square N+ area (um). C1's bottom plates give vref
+# a metal-to-gate ratio of 365, over Ant.b's 200 without a diode and far under
+# Ant.e's 20000 with one. 0.48 um gives 0.23 um^2, 44 % above Ant.g's 0.16 um^2.
+# It leaks 0.76 nA at 1.8 V reverse and 105 C (the kit's diode model has no
+# process corners), 76 nV across vref's 100 ohm source. Section A is not drawn yet.
+VREF_DIODE_UM = {"hiq": 0.48}
+
 # Wire and plate loads the schematic cannot show; section_hiq is drawn, so its
 # extraction carries them instead
 WIRE_LOADS_F = {
@@ -147,6 +154,8 @@ def design():
             "predistorted_ohm": {"r1": r1, "r2": r2, "r3": r3},
             "units": units,
         }
+        if section.name in VREF_DIODE_UM:
+            result["sections"][section.name]["vref_diode_um"] = VREF_DIODE_UM[section.name]
     result["trim"] = {"base_units": BASE_UNITS, "segment_units": list(SEGMENT_UNITS), "code_centre": CODE_CENTRE}
     result["mim_um2"] = mim_total_um2(result)
     result["mim_budget_um2"] = MIM_BUDGET_UM2
@@ -204,6 +213,9 @@ def netlist(name, values):
         "",
         "Xamp vref y out ib vdd vss opamp",
     ]
+    if "vref_diode_um" in section:
+        side = section["vref_diode_um"]
+        lines.append(f"XDvref vss vref dantenna w={side:g}e-6 l={side:g}e-6")
     lines.append("")
     switch = section["switch"]
     resistor_chain(lines, "r1", "in", "x", units["r1"]["length_um"], switch)

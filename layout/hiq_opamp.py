@@ -313,6 +313,16 @@ def draw(layout, values):
     drawing.vline(METAL3, x_riser["inp"], min(pair_lines["inp"]), top - TERMINAL)
     terminal("inp", x_riser["inp"])
 
+    # vref's antenna diode under the inp riser, outside the pair's well and
+    # thick oxide and 0.6 um above the mirror's tie ring (size and figures in
+    # design/sections.py)
+    side = values["sections"]["hiq"]["vref_diode_um"]
+    diode_x, diode_y = x_riser["inp"], mirror_ring[3] + 0.6 + side / 2
+    drawing.place(pcell(layout, "dantenna", w=f"{side}u", l=f"{side}u"), diode_x - side / 2, diode_y - side / 2)
+    drawing.around(METAL1, diode_x, diode_y, 0.26)  # the PCell's Metal1 only covers its contact (M1.c1)
+    metal1_to_metal3(drawing, diode_x, diode_y)
+    drawing.vline(METAL3, diode_x, diode_y, min(pair_lines["inp"]))
+
     # tail to MT, d2 to M6's gate and Rz
     drawing.vline(METAL3, x_riser["tail"], min(pair_lines["tail"]), max(pair_lines["tail"]))
     drawing.hline(METAL2, x_riser["tail"], sources["MT"].x + sources["MT"].width, levels["tail"])

@@ -81,6 +81,7 @@ UNIT_LINE = re.compile(r"XR(r[123])_(b|s[0-3])_\d+\s+\S+\s+\S+\s+\S+\s+rppd\s+(.
 SWITCH_LINE = re.compile(r"XS(r[123])_([0-3])\s+(?:\S+\s+){6}(\S+)")
 CAP_LINE = re.compile(r"XC([12])_\d+\s+\S+\s+\S+\s+cap_cmim\s+(.*)")
 WIRE_LINE = re.compile(r"Cwire_(\w+)\s+\S+\s+\S+\s+([0-9.]+)([fp])")
+DIODE_LINE = re.compile(r"XD\w+\s+vss\s+vref\s+dantenna\s+.*")
 
 
 def read_section(name, path=None):
@@ -116,6 +117,9 @@ def read_section(name, path=None):
         elif match := WIRE_LINE.fullmatch(line):
             scale = 1e-15 if match.group(3) == "f" else 1e-12
             wires[match.group(1)] = float(match.group(2)) * scale
+        elif DIODE_LINE.fullmatch(line):
+            # vref's antenna diode is reverse-biased on a driven node, so it adds nothing
+            continue
         else:
             raise ModelError(f"{path.name}:{number}: line not understood: {line[:60]}")
     if len(switches) != 1:
