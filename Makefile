@@ -47,7 +47,7 @@ check-sections: setup
 fit: setup netlists
 	$(PYTHON) design/fit_sections.py --extracted
 
-# section_hiq drawn from the design values, and our own rules measured on it
+# section_hiq drawn from the design values, then our own rules and the kit's antenna deck on it
 gds: build/gds/section_hiq.gds
 
 build/gds/section_hiq.gds: $(NETLISTS) layout/section_hiq.py layout/hiq_opamp.py layout/hiq_resistors.py \
@@ -55,7 +55,10 @@ build/gds/section_hiq.gds: $(NETLISTS) layout/section_hiq.py layout/hiq_opamp.py
 	$(KLAYOUT_PYTHON) layout/section_hiq.py
 
 rules: gds
-	$(KLAYOUT_PYTHON) layout/rules.py build/gds/section_hiq.gds
+	@status=0; \
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/section_hiq.gds || status=1; \
+	$(KLAYOUT_PYTHON) layout/antenna.py build/gds/section_hiq.gds section_hiq || status=1; \
+	exit $$status
 
 test: setup all rules
 	$(PYTHON) -m pytest -q tests
