@@ -8,11 +8,9 @@ Rref ref_source vref 100
 Vin in_source 0 dc {vdd/2} ac 1
 Rin in_source in 100
 
-* code 6 (0110), as the trim search picks at typ
-Rtrim3 vss trim3 1k
-Rtrim2 vdd trim2 1k
-Rtrim1 vdd trim1 1k
-Rtrim0 vss trim0 1k
+* code 6, as the trim search picks at typ
+.param code=6
+.include benches/pins.spice
 
 Xbias ib_a ib_b vdd vss bias
 Xtrim trim3 trim2 trim1 trim0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss trimdrv

@@ -11,8 +11,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.command import BenchError, ngspice, report, setting  # noqa: E402
-from benches.response import (FINAL_SWEEPS, SEARCH_TEMP, SEARCH_VDD, TARGET_HZ, code_step,  # noqa: E402
-                              final_gain_db, simulate)
+from benches.response import FINAL_SWEEPS, final_gain_db  # noqa: E402
+from benches.search import SEARCH_TEMP, SEARCH_VDD, TARGET_HZ, code_step, simulate  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.response import edge_hz, gain_at_db, ripple_db  # noqa: E402
 from measure.table import read_complex, read_real  # noqa: E402

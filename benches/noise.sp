@@ -8,11 +8,8 @@ Rref ref_source vref 100
 Vin in_source 0 dc {vdd/2} ac 1
 Rin in_source vin 1k
 
-* code 6 (0110)
-Rtrim3 vss trim3 1k
-Rtrim2 vdd trim2 1k
-Rtrim1 vdd trim1 1k
-Rtrim0 vss trim0 1k
+.param code=6
+.include benches/pins.spice
 
 Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
 Cload vout vss 5p

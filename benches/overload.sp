@@ -18,27 +18,9 @@ Vin in_source 0 pwl(0 0 {ramp} {vdd/2}
 + {high_at} {vdd/2} {high_at+edge} {vdd} {high_at+hold} {vdd} {high_at+hold+edge} {vdd/2})
 Rin in_source vin 1k
 
-* The code follows the one the response bench picks for each corner's process
-* (1 at slow, 6 at typ, 13 at fast), told apart here by the corner's supply.
-.param code={vdd < 3.15 ? 1 : (vdd < 3.45 ? 6 : 13)}
-.param bit3={floor(code/8)}
-.param bit2={floor(code/4) - 2*floor(code/8)}
-.param bit1={floor(code/2) - 2*floor(code/4)}
-.param bit0={code - 2*floor(code/2)}
-.csparam bit3={bit3}
-.csparam bit2={bit2}
-.csparam bit1={bit1}
-.csparam bit0={bit0}
-
-* trim pins behind 1 kohm from vdd or vss
-Etrim3 trim3_level vss vdd vss {bit3}
-Etrim2 trim2_level vss vdd vss {bit2}
-Etrim1 trim1_level vss vdd vss {bit1}
-Etrim0 trim0_level vss vdd vss {bit0}
-Rtrim3 trim3_level trim3 1k
-Rtrim2 trim2_level trim2 1k
-Rtrim1 trim1_level trim1 1k
-Rtrim0 trim0_level trim0 1k
+* The code comes from the trim search of this run's process and passives at 27 C
+* and 3.3 V, which benches/trimmed.py runs before it sets code and runs this deck.
+.include benches/pins.spice
 
 Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
 Cload vout vss 5p
@@ -70,10 +52,10 @@ end
 
 * trim pins at their code
 let trim_error = vector(4)
-let trim_error[0] = abs(v(trim0)[last] - bit0*v(vdd)[last])
-let trim_error[1] = abs(v(trim1)[last] - bit1*v(vdd)[last])
-let trim_error[2] = abs(v(trim2)[last] - bit2*v(vdd)[last])
-let trim_error[3] = abs(v(trim3)[last] - bit3*v(vdd)[last])
+let trim_error[0] = abs(v(trim0)[last] - trim0_rail*v(vdd)[last])
+let trim_error[1] = abs(v(trim1)[last] - trim1_rail*v(vdd)[last])
+let trim_error[2] = abs(v(trim2)[last] - trim2_rail*v(vdd)[last])
+let trim_error[3] = abs(v(trim3)[last] - trim3_rail*v(vdd)[last])
 if vecmax(trim_error) > 10m
   echo "error: a trim pin is $&vecmax(trim_error) V off its level"
   quit 1

@@ -7,9 +7,11 @@ ngspice run (same header, so the same mismatch draw) repeats that code at 27 C
 and 3.3 V, and fails if its edge moved, before it measures at the supply and
 temperature of the run.
 
-In a mismatch sample only the ripple row is judged, so the search bisects the
-codes instead (the edge falls with the code) and prints the response figures
-alone; the code sweep's own rows run without mismatch.
+The code is picked by the bisection of benches/search.py, which every
+trimmed bench runs for itself. Here it reads the edges of the full sweep. In
+a mismatch sample only the ripple row is judged, so the search simulates the
+five or so codes that the bisection asks for and the bench prints the
+response figures alone; the code sweep's own rows run without mismatch.
 """
 
 import json
@@ -21,108 +23,21 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.command import BenchError, ngspice, report, setting  # noqa: E402
+from benches.command import report, setting  # noqa: E402
+from benches.search import (CODES, SEARCH_SWEEP, SEARCH_TEMP, SEARCH_VDD, TARGET_HZ, check_repeat,  # noqa: E402
+                            code_step, gain_db, search_code, simulate)
 from measure import MeasureError  # noqa: E402
 from measure.poles import dominant_pair  # noqa: E402
 from measure.response import attenuation_db, edge_hz, ripple_db  # noqa: E402
 from measure.table import read_complex  # noqa: E402
-from measure.trim import step_ratios  # noqa: E402
-
-TARGET_HZ = 20.06e3
-SEARCH_VDD = 3.3
-SEARCH_TEMP = 27
-CODES = range(16)
-REPEAT_TOLERANCE = 1e-5
+from measure.trim import pick_code, step_ratios  # noqa: E402
 
 # codes that the corners may use: one to spare at each end
 USED_CODES = range(1, 15)
 
-# sweeps: the search edge, the rows, the pole fit
-SEARCH_SWEEP = "dec 400 10k 40k"
+# sweeps: the rows and the pole fit
 FINAL_SWEEPS = {"low": "dec 50 10 15k", "edge": "dec 400 15k 25k", "high": "dec 50 25k 100k"}
 FIT_SWEEP = "dec 25 200 200k"
-
-# live bias: source-gate voltage of each op-amp's ib diode
-LIVE_VSG = (0.5, 1.6)
-
-DECK = """Venquad response {title}
-.include {header}
-.include {netlist}
-.include {root}/cells/venquad.spice
-
-Vdd vdd 0 {vdd}
-Vss vss 0 0
-Vref ref_source 0 {half}
-Rref ref_source vref 100
-Vin in_source 0 dc {half} ac 1
-Rin in_source vin 1k
-Vtrim3 trim3_source 0 0
-Vtrim2 trim2_source 0 0
-Vtrim1 trim1_source 0 0
-Vtrim0 trim0_source 0 0
-Rtrim3 trim3_source trim3 1k
-Rtrim2 trim2_source trim2 1k
-Rtrim1 trim1_source trim1 1k
-Rtrim0 trim0_source trim0 1k
-
-Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
-Cload vout vss 5p
-
-* Floating extracted nets made the operating point fall back to a transient
-* one; 10 Tohm from every node moves the edge by under 1e-5.
-.option rshunt=1e13
-.nodeset v(xdut.xbias.vbn)={vbn} v(xdut.xbias.vbp)={vbp}
-
-.control
-set num_threads=1
-save v(vdd) v(xdut.ib_a) v(xdut.ib_b) v(xdut.mid) v(vout)
-{steps}
-.endc
-.end
-"""
-
-
-# ngspice keeps every op and ac as a plot until it is destroyed. The deck saves
-# only the nodes read here and each step destroys its plots once written out,
-# because the 16-code search otherwise grew to 1.9 GB.
-def code_step(name, code, vdd, temp, sweeps):
-    """Control lines that set one code, supply and temperature, check the bias and run each sweep."""
-    lines = [f"option temp={temp}", f"alter Vdd dc={vdd}", f"alter Vref dc={vdd / 2}", f"alter Vin dc={vdd / 2}"]
-    for bit in range(4):
-        level = vdd if (code >> bit) & 1 else 0
-        lines.append(f"alter Vtrim{bit} dc={level}")
-    lines += [
-        "op",
-        "let vsg_a = v(vdd) - v(xdut.ib_a)",
-        "let vsg_b = v(vdd) - v(xdut.ib_b)",
-        f"if vsg_a < {LIVE_VSG[0]} | vsg_a > {LIVE_VSG[1]} | vsg_b < {LIVE_VSG[0]} | vsg_b > {LIVE_VSG[1]}",
-        f"  echo \"error: bias not live at code {code}, {vdd} V, {temp} C: vsg_a $&vsg_a vsg_b $&vsg_b\"",
-        "  quit 1",
-        "end",
-        "destroy all",
-    ]
-    for suffix, (sweep, vectors) in sweeps.items():
-        lines += [f"ac {sweep}", f"wrdata {name}_{suffix}.txt {vectors}", "destroy all"]
-    return "\n".join(lines)
-
-
-def simulate(folder, title, steps, environment, vdd):
-    deck = DECK.format(title=title, header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
-                       root=ROOT, vdd=SEARCH_VDD, half=SEARCH_VDD / 2, steps="\n".join(steps),
-                       vbn=0.9, vbp=vdd - 1.1)
-    path = folder / f"{title}.sp"
-    path.write_text(deck)
-    ngspice(folder, path, title, transient_op=False)
-
-
-def check_repeat(first, again, what):
-    if abs(again / first - 1) > REPEAT_TOLERANCE:
-        raise BenchError(f"{what} gave {first:.2f} Hz, then {again:.2f} Hz: the mismatch draw changed")
-
-
-def gain_db(folder, name):
-    freq, data = read_complex(folder / f"{name}.txt", ["vout"])
-    return freq, 20 * np.log10(np.abs(data["vout"]))
 
 
 def final_gain_db(folder, name):
@@ -169,7 +84,7 @@ def main():
     check_repeat(edges[0], edges[-1], f"code {order[0]} in the search")
     edges = edges[:-1]
     pairs = [section_pairs(folder, f"search_{code}_fit") for code in CODES]
-    chosen = min(CODES, key=lambda code: abs(edges[code] - TARGET_HZ))
+    chosen, _ = pick_code(lambda code: edges[code], CODES, TARGET_HZ)
 
     # chosen code again in a fresh run, then at the run's own supply and temperature
     steps = [code_step("repeat", chosen, SEARCH_VDD, SEARCH_TEMP, {"edge": search["edge"]}),
@@ -206,28 +121,8 @@ def main():
 
 
 def sample(folder, environment, vdd, temp, search):
-    """Bisecting search and the response figures of one mismatch sample."""
-    edges = {}
-
-    def edge_at(code):
-        if code not in edges:
-            name = f"search_{code}"
-            simulate(folder, name, [code_step(name, code, SEARCH_VDD, SEARCH_TEMP, {"edge": search["edge"]})],
-                     environment, SEARCH_VDD)
-            edges[code] = edge_hz(*gain_db(folder, f"{name}_edge"))
-        return edges[code]
-
-    low, high = CODES[0], CODES[-1]
-    if edge_at(high) > TARGET_HZ:
-        chosen = high
-    elif edge_at(low) < TARGET_HZ:
-        chosen = low
-    else:
-        while high - low > 1:
-            middle = (low + high) // 2
-            low, high = (middle, high) if edge_at(middle) > TARGET_HZ else (low, middle)
-        chosen = min((low, high), key=lambda code: abs(edges[code] - TARGET_HZ))
-
+    """The searched code and the response figures of one mismatch sample."""
+    chosen, edges = search_code(folder, environment)
     steps = [code_step("repeat", chosen, SEARCH_VDD, SEARCH_TEMP, {"edge": search["edge"]}),
              code_step("final", chosen, vdd, temp, final_sweeps())]
     simulate(folder, "measure", steps, environment, vdd)

@@ -32,11 +32,8 @@ Vss vss 0 0
 Vref ref_source 0 {half}
 Vin in_source 0 {half}
 
-* code 6 (0110)
-Rtrim3 vss trim3 1k
-Rtrim2 vdd trim2 1k
-Rtrim1 vdd trim1 1k
-Rtrim0 vss trim0 1k
+.param code=6
+.include {root}/benches/pins.spice
 
 * section A probed, loaded by a real section B
 Rref_a ref_source vref_a 100

@@ -13,10 +13,8 @@ Rin in_source vin 1k
 
 * code 3 (0011): a sweep of all codes at slow read -79.4 dB here, -80 to -83 dB at
 * codes 1 to 7 and -89 to -110 dB at the others
-Rtrim3 vss trim3 1k
-Rtrim2 vss trim2 1k
-Rtrim1 vdd trim1 1k
-Rtrim0 vdd trim0 1k
+.param code=3
+.include benches/pins.spice
 
 Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
 Cload vout vss 5p

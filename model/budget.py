@@ -14,7 +14,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.response import TARGET_HZ  # noqa: E402
+from benches.search import TARGET_HZ  # noqa: E402
 from measure.response import edge_hz, ripple_db  # noqa: E402
 from model.venquad import (RESISTORS, SEARCH_GRID, SECTIONS, Blocks, Filter, ModelError, band_grid,  # noqa: E402
                            grid, read_filter, transfers)
