@@ -14,9 +14,6 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from cascade import parse_polynomial, plan  # noqa: E402
-from mfb import predistort, resistor_roots, pick_smaller_r2, minimum_ratio  # noqa: E402
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 EDGE_HZ = 20e3
@@ -124,6 +121,11 @@ def corrections():
 
 
 def design():
+    # Imported here because the fit needs scipy, which a planted fault's copy
+    # may lack, while --netlists-only needs neither.
+    from cascade import parse_polynomial, plan
+    from mfb import predistort, resistor_roots, pick_smaller_r2, minimum_ratio
+
     sections = [parse_polynomial(name, text) for name, text in POLYNOMIALS.items()]
     result = {"edge_hz": EDGE_HZ, "opamp": {"a0": OPAMP_A0, "gbw_hz": OPAMP_GBW_HZ},
               "order": [], "sections": {}}
