@@ -220,9 +220,74 @@ Overload and brown-out
    with it, both bias lines are back within 5 % about 1 us after vdd starts
    rising, vout stays near a rail for about 50 us and is within 1 mV after
    362.7 to 377.0 us against the 450 us row (brownout bench, same runs). Both
-   decks take each corner's trim code from the supply, because a deck sees
-   no other trace of its corner, and fail when the transient stopped early,
-   the bias is not live at the end or a measure found nothing.
+   decks fail when the transient stopped early, the bias is not live at the
+   end or a measure found nothing. They first took the trim code from the
+   corner's supply, which the next part replaced with the trim search.
+
+Drawn core and trimmed benches
+------------------------------
+
+Antenna ratio on vref
+   The kit's antenna deck found 48 items each on Ant.b_Metal5,
+   Ant.b_TopMetal1 and Ant.b_TopMetal2 at the gate fingers of the pair half
+   on vref. C1B's bottom plates put 148,573 um^2 of Metal5 on vref against
+   408 um^2 of gate, a ratio of 365 against 200. One dantenna of 0.48 x
+   0.48 um (0.23 um^2, where Ant.g asks for 0.16) now sits under the inp
+   riser, outside the pair's well, typed into cells/section_hiq.spice by
+   design/sections.py and drawn by layout/hiq_opamp.py. It moves the net to
+   Ant.e's limit of 20,000, and ``make rules`` reports no Ant.* item. The
+   kit's model gives this diode 0.15 nA at 27 C and 0.76 nA at 105 C with
+   1.8 V reverse (one-device deck), far more than its junction area
+   suggests, because the model's area diode has a soft breakdown tail. The
+   current flows from vref into vss, 76 nV across vref's 100 ohm, and none
+   of it comes from vdd. hiq_peak reads 8.987 to 9.003 dB at the three
+   corners (``signoff run signoff/section_hiq.toml``).
+
+Planted faults without scipy
+   A planted fault's build runs ``python3 design/sections.py
+   --netlists-only`` in signoff's copy of the project. Run outside make,
+   that python3 was one without scipy, and the script died on its imports
+   before it wrote a netlist, so the c2b_four_units fault and the dropped
+   diode both failed to build. The fit's imports now sit inside the design
+   step, and typing out the netlists needs no package beyond Python's own.
+
+Recovery benches trimmed by the supply
+   The overload and brown-out decks picked their trim code from the
+   corner's supply (1 below 3.15 V, 6 below 3.45 V, else 13), because a
+   plain deck sees no other trace of its corner. At the crossing
+   fast_low_supply (ff, bcs, 3.0 V, 105 C) the overload deck then ran with
+   the slow corner's code 1 and read 187.7 us, while the code that the trim
+   search picks for ff and bcs gives 276.8 us, so a crossing read 32 %
+   optimistic. The search is now shared code in benches/search.py, a
+   bisection over the 16 codes at 27 C and 3.3 V on the run's own process,
+   passives and mismatch draw, which the response bench also uses on its
+   full sweep. benches/trimmed.py runs it before each of the two decks and
+   prints the code beside the deck's figures. ``signoff sim
+   benches/crossings.toml overload --corner fast_low_supply --samples 0``
+   now prints trim_code = 13 and 276.78 us, and the brownout bench there
+   prints code 13 and 375.12 us. At typ both pick code 6 and read 290.40 and
+   367.80 us (``signoff sim signoff/venquad.toml overload --corner typ
+   --samples 0``, and the same for brownout), where the old overload deck
+   read 290.38 us. Each trimmed run adds about 20 s of search.
+
+Pins written once
+   Every deck and command bench now takes its trim pins from
+   benches/pins.spice, behind 1 kohm as before. A pin's source is its rail
+   share of vdd plus a held level, so a strapped pin falls with vdd in a
+   brown-out while a bench can hold a pin from its own source. The response
+   bench sets each code on the held levels with alter, as it did on its own
+   sources. The dc, function, noise, thd, hiq, stability, response and model
+   benches read the same figures at typ as before the change (for example
+   123.46 uVrms of noise, 230.37 uA, -94.55 dB of THD, 8.995 dB of hiq_peak).
+
+Noise row read as an error
+   The locked noise row first gave its three attempts as sentences, and
+   signoff reads each out_of_reach entry as the path of a record file, so
+   the row read as an error instead of its unmet figure. The lock now names
+   three files under doc/attempts/, one an attempt, each with what changed,
+   the command that made its figures and the figures. A fresh run of
+   ``design/noise_attempts.py`` on the design of commit 86bf8fd gave the
+   same seven figures as the first runs, 121.0 uVrms at best.
 
 Model
 -----

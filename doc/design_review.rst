@@ -241,8 +241,10 @@ The landed design was measured again with section_hiq drawn: the kit's DRC
 decks run directly on its GDS, its extracted netlist, the operating points,
 swing, supply rejection and leakage on the schematic, and a fresh-machine
 run of CI. The plan for power-down, supply rejection and the whole filter
-drawn was then read and worked on copies of the netlists. Cases that a later
-stage answers stay open here with that stage named.
+drawn was then read and worked on copies of the netlists. A reading of the
+landed fresh-machine set-up, and of the power-down and supply-rejection plan
+against it, added R38 to R46. Cases that a later stage answers stay open here
+with that stage named.
 
 .. list-table::
    :header-rows: 1
@@ -369,6 +371,87 @@ stage answers stay open here with that stage named.
      - shutdown_current at most 10 nA at typ and 100 nA at every corner.
      - open: the power-down stage (shutdown_current and the planted enable
        fault)
+   * - R38
+     - The locked noise row gave its attempts as sentences, and signoff reads
+       each out_of_reach entry as the path of a record file, so the row read
+       as an error and stood in the pending list as a 'tool:' row.
+     - the out-of-reach row could not stand at a release
+     - The lock names three record files under doc/attempts/, one an
+       attempt, each with what changed, its run and its figure. The pending
+       row gives the best figure and the reason without 'tool:'.
+     - ``signoff run signoff/venquad.toml`` (noise unmet and recorded as out
+       of reach, 123.46 uVrms at typ); ``signoff lock``
+   * - R39
+     - The overload and brown-out decks told the corner by its supply, so at
+       fast_low_supply the overload deck ran with the slow corner's code 1
+       and read 187.7 us instead of 276.8 us.
+     - a crossing reads 32 % optimistic
+     - Every bench that runs the trimmed filter takes its code from the
+       shared trim search at 27 C and 3.3 V on the run's process and
+       passives, and prints the code. No bench tells a corner by its supply.
+     - benches/trimmed.py with benches/search.py; overload and brownout at
+       fast_low_supply print code 13 (276.78 and 375.12 us); tests in
+       tests/test_benches.py
+   * - R40
+     - The specification asks for the drawn high-Q section clean against the
+       kit's DRC deck, and the kit's antenna deck still found R23's 144
+       errors on it.
+     - the drawn core is not clean
+     - A dantenna on vref beside the pair, in the layout and in the
+       generated netlist; ``make rules`` runs the kit's antenna deck; a
+       planted dropped diode.
+     - ``make rules`` (zero Ant.* items); the dropped_vref_diode fault of
+       signoff/section_hiq.toml
+   * - R41
+     - The dc bench stopped with "timestep too small" at vref 14.25 us into
+       its ramp in 1 of 60 draws outside the project's seeds.
+     - a larger or other seed set blocks the offset row
+     - Find what snaps at vref near 0.9 V of supply and run the dc bench
+       through 300 samples outside CI.
+     - open: waits for the power-down stage, which changes the bias core's
+       start-up
+   * - R42
+     - With en low every filter node drifts to vin with a slowest time
+       constant near 490 us (585 us at slow); a bench that raises en after
+       0.5 to 1.5 ms wakes from a partly drifted state and reads up to 37 us
+       optimistic.
+     - wakeup reads optimistic
+     - en held low until x of section B is within 1 mV of vin, checked by
+       the bench before en rises.
+     - open: the power-down stage (wakeup bench)
+   * - R43
+     - rhigh at bcs and 105 C is about 0.62 of typical, so 5 Mohm and 20 pF
+       for vdd_sw has its corner at 2.45 kHz at fast, not 1.6 kHz.
+     - psrr_band missed at fast
+     - The RC bound holds at the low-R, low-C corner, hot (about 7.7 Mohm
+       with 20 pF).
+     - open: the supply-rejection stage (psrr_band at fast)
+   * - R44
+     - cells/section_hiq.spice is typed out by design/sections.py and
+       checked as text; a diode added by hand would fail that check, and the
+       c2b_four_units fault, which regenerates the netlist, would lose it
+       and fail LVS before hiq_peak.
+     - CI red, a fault no longer caught by its row
+     - The diode comes from the generator, and the dropped-diode patch
+       changes the generator and the layout script.
+     - ``make check-sections``; both faults of signoff/section_hiq.toml
+   * - R45
+     - Five vdd_sw time constants in one place and seven in another, and a
+       pin include that drives en from vdd would drop en in the brown-out
+       dip.
+     - shutdown_current falsely high; brownout tests the wrong path
+     - Seven time constants of the run's own corner everywhere. The pin
+       include takes each pin's source level as a parameter, so brownout
+       can hold en from its own source.
+     - benches/pins.spice (rail and held level for each pin, tested in
+       tests/test_benches.py); the rest is open for the power-down stage
+   * - R46
+     - One powerdown bench that reads the shutdown current and runs three
+       wake-ups is a 15 ms transient, and the planted enable fault would
+       rerun it at every corner.
+     - CI past its aim
+     - shutdown and wakeup as two benches, with the fault on the short one.
+     - open: the power-down stage
    * - C4
      - vin held at a rail for 1 ms saturates both op-amps, and the filter
        must come back within the settling budget after the release.
