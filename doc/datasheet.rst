@@ -132,7 +132,7 @@ MIM area and the noise limit
    (80 uVrms at typ) is not met: the filter reads 123.5 uVrms at typ with
    section_hiq extracted and 122.2 uVrms on the schematic, which is the
    specification's condition. Three attempts within the area are recorded in
-   the design notes, and a nodal estimate puts the capacitance that 80 uVrms
+   doc/attempts/ and summed up in the design notes, and a nodal estimate puts the capacitance that 80 uVrms
    needs at 630 to 730 pF, 2.4 to 2.8 times the budget.
 
 Long mismatch budget
@@ -151,7 +151,7 @@ Long mismatch budget
 Known limits
 ------------
 
-* The noise row is not met (see above).
+* The noise row is not met and is recorded as out of reach (see above).
 * The spread of either section's Q across trim codes 1 to 14 is 0.411 % at
   fast against the project's own 0.4 % row.
 * THD is given at the slow corner only, as the specification asks. The model

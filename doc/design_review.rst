@@ -263,8 +263,9 @@ with that stage named.
      - blocks tape-out DRC
      - A kit antenna diode on every gate net that reaches a large plate, and
        the kit's antenna deck run on every drawn GDS.
-     - open: the whole-filter layout stage; the 'tool:' row in
-       signoff/pending stays until then
+     - ``make rules`` runs the kit's antenna deck and reads 0 Ant.* items on
+       section_hiq with its vref dantenna (see R40); the 'tool:' row in
+       signoff/pending stays, because signoff runs no antenna rules
    * - R24
      - section_hiq is 862.4 x 445.4 um with 38 % of its box empty, y runs
        235 um, pins sit 29 um inside the cell, and the resistor row's ring

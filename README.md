@@ -51,7 +51,9 @@ OpenROAD flow.
 
 Section B (section_hiq) is drawn and signed off on its own by
 `signoff run signoff/section_hiq.toml` (DRC, LVS, extraction and its hiq_peak
-row, SIGNOFF PASS). Every row of `signoff/venquad.toml` simulates section B
+row, SIGNOFF PASS). signoff runs no antenna rules, so `make rules` runs the
+kit's antenna deck on it and reads no Ant.* item, with one dantenna on vref
+beside the input pair. Every row of `signoff/venquad.toml` simulates section B
 extracted and every other block on its schematic. The figures below come from
 `.ci/run` on a fresh clone of this design with an empty HOME and Debian's
 python3 first on PATH (both configurations whole, 13 min 52 s on 8 cores),
@@ -87,9 +89,10 @@ corner.
 | model output offset sigma (own row) | at most 3 mV | 1.03 to 1.24 mV | all corners | model |
 | model output noise, printed beside the transistors' | none | 122.4 against 123.5 uVrms (typ), 101.7 / 102.5 (slow), 151.3 / 152.7 (fast) | trimmed code | model and transistors |
 
-The overload and brown-out benches use each corner's trim code, and
-`signoff sim signoff/venquad.toml overload brownout --samples 0` at each
-corner gave the same figures as the CI run.
+The overload and brown-out benches run the trim search of their own
+process and passives at 27 C and 3.3 V first, as the product is trimmed, and
+print the code they used (`benches/trimmed.py`); at the crossing
+fast_low_supply both pick the fast corner's code 13.
 Own rows: the trim code lies within 1 to 14 (1, 6 and 13 at slow, typ and
 fast, the same codes that the model picks), trim steps within 25 % of
 R(code) (18.5 % at typ), the f0 of A over f0 of B moves at most 0.27 % and Q
@@ -97,12 +100,17 @@ at most 0.41 % across codes 1 to 14 (limits 0.3 and 0.4 %, the latter missed
 at fast), and Q of both sections lies within 0.06 % of design at typ (limit
 0.5 %). The planted faults are caught: C2B of four units by hiq_peak (7.76 dB)
 and by the model's ripple (1.52 to 1.57 dB), an open start-up branch by the
-startup row, and a lost substrate tie by layout/rules.py. The crossings that
+startup row, a lost substrate tie by layout/rules.py, and vref's antenna
+diode dropped from layout and netlist by the kit's antenna deck in
+`make rules` (48 items on each of Ant.b_Metal5, Ant.b_TopMetal1 and
+Ant.b_TopMetal2). The crossings that
 CI leaves out are recorded in doc/crossings.rst, the 10,000-draw model budget
 in doc/mismatch_budget.rst, and the datasheet is doc/datasheet.rst.
 
 What is not met or not built yet stands in `signoff/pending`, which CI
-prints. The noise and THD stretch targets are printed and gate nothing.
+prints. The noise row is unmet and recorded as out of reach, with its three
+attempts in doc/attempts/. The noise and THD stretch targets are printed and
+gate nothing.
 
 ## Tools
 
@@ -147,7 +155,8 @@ so that signoff's bench commands find its python3.
 | `make mismatch-budget` | 10,000 model draws at each corner, written to doc/mismatch_budget.rst (outside CI, about 15 minutes) |
 | `make datasheet` | the datasheet's curves at three corners and noise against temperature, then the plots and doc/characteristics.rst (after `make signoff`) |
 | `make fit` | the resistor corrections from the simulated sections (`design/fit_sections.py --extracted` for section B as drawn) |
-| `make crossings` | each block's shortest bench at the crossings that CI leaves out (doc/crossings.rst) |
+| `make rules` | our own LU.b, wide-metal and centroid checks and the kit's antenna deck on build/gds/section_hiq.gds |
+| `make crossings` | each block's shortest bench and the recovery benches at the crossings that CI leaves out, eight at once (doc/crossings.rst) |
 | `$PYTHON_EXE layout/section_hiq.py --part NAME` | one layout part alone in a labelled wrapper, for its own DRC and LVS |
 | `build/venv/bin/python3 design/noise_attempts.py` | the noise of design variants within the MIM budget |
 | `make ci` | netlists, the tests, then `signoff run` on every configuration in `signoff/` (what `.ci/run` calls) |
@@ -160,12 +169,12 @@ A single bench at one corner runs with
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells (opamp, bias, tgate_lowq and tgate_hiq drawn by hand, trimdrv typed out), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the script that types out trimdrv.sch |
-| `layout/` | section_hiq drawn by `section_hiq.py` from its three parts, and `rules.py`, our own LU.b, wide-metal and centroid check |
+| `layout/` | section_hiq drawn by `section_hiq.py` from its three parts, `rules.py`, our own LU.b, wide-metal and centroid check, and `antenna.py`, which runs the kit's antenna deck and counts its Ant.* items |
 | `design/` | section ordering, gain assignment, MFB synthesis and predistortion |
 | `model/` | the filter model (`venquad.py`) and the long mismatch budget (`budget.py`) |
-| `benches/` | ngspice decks and the response, stability and model command benches |
+| `benches/` | ngspice decks, `pins.spice` (the trim pins that every deck includes), the shared trim search (`search.py`), `trimmed.py` (a deck on the trimmed filter), and the response, stability and model command benches |
 | `measure/` | measurement code used by the benches |
 | `tests/` | unit tests; `tests/cases/` holds the test decks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | the datasheet with its plots and `figures.py`, which makes them, the design review, design notes, the crossings record and the mismatch budget |
+| `doc/` | the datasheet with its plots and `figures.py`, which makes them, the design review, design notes, the crossings record, the mismatch budget, and `attempts/`, the noise row's three recorded attempts |
 | `tests/faults/` | the planted faults, each a patch that a sign-off run applies to a copy |
