@@ -5,15 +5,13 @@ The sign-off corners pair slow MOS with slow passives, cold and at 3.0 V, and
 fast MOS with fast passives, hot and at 3.6 V. The specification's ranges
 also allow the crossings below, which CI leaves out. ``make crossings`` runs
 each block's shortest bench once at every crossing through
-``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0`` and
-writes build/crossings/summary.txt. The figures here come from one such run,
-with section_hiq extracted and every other block on its schematic. It ran
-before the response bench gained its 10 Tohm shunt and its bisecting search
-for mismatch samples; at typ those changes moved the edge by under 1e-5 and
-left the other response figures as they were, and the crossings were not
-run again. The response bench searches the trim code at 27 C
-and 3.3 V on the crossing's process and passives, then measures at the
-crossing's own supply and temperature.
+``signoff sim benches/crossings.toml BENCH --corner NAME --samples 0 -j 1``
+and writes build/crossings/summary.txt. The figures here come from one such
+run of commit 12cd76d, with section_hiq extracted (its vref antenna diode
+included) and every other block on its schematic. The response, overload and
+brown-out benches each run the trim search at 27 C and 3.3 V on the
+crossing's process and passives, then measure at the crossing's own supply
+and temperature.
 
 .. list-table::
    :header-rows: 1
@@ -43,49 +41,67 @@ Results
      - Idd, offset (no mismatch)
      - Code, edge, ripple
      - Phase margin A / B
+     - Overload, brown-out recovery
    * - fast_low_supply
      - 3e-5 %
      - 11.65 MHz, 0.65 pF
-     - 317 uA, 0.027 mV
-     - 13, 19.88 kHz, 0.513 dB
-     - 83.1 / 66.1 deg
+     - not measured (stalls, below)
+     - 13, 19.88 kHz, 0.511 dB
+     - 83.1 / 66.2 deg
+     - 276.8, 375.1 us
    * - slow_hot
      - 4e-5 %
      - 7.33 MHz, 0.59 pF
-     - 241 uA, 0.024 mV
-     - 1, 19.88 kHz, 0.509 dB
+     - not measured (stalls, below)
+     - 1, 19.88 kHz, 0.508 dB
      - 85.1 / 70.2 deg
+     - 277.5, 375.5 us
    * - slow_fast_passives
      - 4e-5 %
      - 13.77 MHz, 0.64 pF
      - 240 uA, -0.014 mV
-     - 13, 20.39 kHz, 0.507 dB
+     - 13, 20.39 kHz, 0.506 dB
      - 86.0 / 66.7 deg
+     - 270.0, 363.4 us
    * - fast_slow_passives
      - 4e-6 %
      - 7.35 MHz, 0.62 pF
-     - 234 uA, 0.054 mV
-     - 1, 19.93 kHz, 0.509 dB
+     - not measured (stalls, below)
+     - 1, 19.93 kHz, 0.507 dB
      - 85.5 / 71.1 deg
+     - 297.5, 376.4 us
    * - fast_cold
      - 2e-5 %
      - 13.95 MHz, 0.67 pF
      - 235 uA, -0.016 mV
-     - 13, 20.40 kHz, 0.510 dB
+     - 13, 20.40 kHz, 0.509 dB
      - 86.8 / 67.7 deg
+     - 290.3, 366.6 us
 
-Every block works at every crossing, and every specification row that these
-benches measure is met. The edge stays within 19.87 to 20.45 kHz over the
-four supply and temperature points of each crossing.
+The overload and brown-out benches print the code that their own search
+picked, and it is the response bench's code at every crossing: 13 where the
+MOS and passives are fast, 1 where the passives are slow. Every figure in the
+table meets its row. The edge stays within 19.88 to 20.45 kHz over the four
+supply and temperature points of each crossing.
 
-Two figures miss a budget of the plan, not a row. The op-amp's open-loop
-GBW with section B's load falls to 7.3 MHz at slow_hot and
-fast_slow_passives, against 8 MHz, where wcs passives raise Cc. The loops
-still show 70 deg of phase margin there and the edge and ripple hold. The
-own row trim_q_move reads 0.411 % at fast_low_supply and fast_cold against
-0.4 %, because both share the fast process and passives of the sign-off fast
-corner, where it stands open in signoff/pending. The crossings run exits 1
-on those two response runs for that reason alone.
+Two figures miss a budget or an own row. The op-amp's open-loop GBW with
+section B's load falls to 7.3 MHz at slow_hot and fast_slow_passives, against
+8 MHz, where wcs passives raise Cc. The loops still show 70 deg of phase
+margin there and the edge and ripple hold. The own row trim_q_move reads
+0.411 % at fast_low_supply and fast_cold against 0.4 %, because both share
+the fast process and passives of the sign-off fast corner, where it stands
+open in signoff/pending.
+
+The dc bench does not finish at the three crossings at 105 C, so its idle
+current and offset there are not measured in this run. Each of the three
+runs was ended after 15 to 18 minutes with its transient stuck 3.29 us into
+the supply ramp. The cause is the kit's dantenna model on vref, whose current
+steps at a reverse bias of 3 nVt, and the dc bench's tight truncation error
+limit (trtol=1, kept for the bias start-up over the mismatch set at typ)
+cannot step over it. The design notes give the analysis (Antenna diode
+stalls the dc bench at 105 C). This stays a listed miss of the crossings.
+Every other bench runs through at every crossing, and CI runs the dc bench
+at typ only, where a separate run finished all 100 samples.
 
 The first cut's operating point failed at ss MOS, bcs passives, 3.0 V and
 -40 C with code 15. A noise run at slow_fast_passives with code 15 (the

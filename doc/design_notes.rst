@@ -243,6 +243,31 @@ Antenna ratio on vref
    of it comes from vdd. hiq_peak reads 8.987 to 9.003 dB at the three
    corners (``signoff run signoff/section_hiq.toml``).
 
+Antenna diode stalls the dc bench at 105 C
+   With vref's dantenna in place the dc bench no longer finished at the
+   three crossings at 105 C (``make crossings``). Each transient crawled at
+   3.29 us into its 50 us supply ramp, where vref passes 98.5 mV. A DC sweep
+   of one 0.48 x 0.48 um dantenna at 105 C shows why: in ngspice 45 its
+   reverse current steps from 0.30 pA at 98 mV to 260 pA at 99 mV. We read
+   it as the hand-over at 3 nVt from the diode equation to the model's soft
+   breakdown tail (nbv of 48.9), which the first branch leaves out. At 27 C
+   the step is from 0.23 to 37 pA at 78 mV. By our estimate the diode's
+   series resistance of about 950 kohm then leaves no steady solution while
+   vref lies within about 0.25 mV above the step, and with trtol=1 the step
+   control cannot jump that window. Copies of the deck, cut to 100 us,
+   ran through without the diode (9.9 s) and with trtol=3 or the default,
+   and crawled with trtol=1 (also with gmin=1e-10, itl4=100 or
+   rshunt=1e13 added) and with trtol=2 at ff.
+   Looser settings cost the mismatch set at typ instead, at the bias
+   start-up near 14 us (``signoff sim signoff/venquad.toml dc --corner typ
+   --samples 100 -j 8``): trtol=3 lost samples 19 and 49, and trtol=1 with
+   abstol=1e-9 lost 7 samples, each with "trouble with darea-instance". The
+   bench keeps trtol=1, which ran all 100 samples at typ with the diode
+   (sigma 1.048 mV) and is what CI runs, and the hot crossings of the dc
+   bench stay a listed miss in the crossings record. The supply ramps of the
+   other benches are 10 us long, so they pass the window in about 2 ns, and
+   all of them ran through at every crossing.
+
 Planted faults without scipy
    A planted fault's build runs ``python3 design/sections.py
    --netlists-only`` in signoff's copy of the project. Run outside make,

@@ -410,7 +410,9 @@ with that stage named.
      - Find what snaps at vref near 0.9 V of supply and run the dc bench
        through 300 samples outside CI.
      - open: waits for the power-down stage, which changes the bias core's
-       start-up
+       start-up. With vref's dantenna the same bench also stalls at the three
+       crossings at 105 C (crossings record), while all 100 samples at typ
+       ran through
    * - R42
      - With en low every filter node drifts to vin with a slowest time
        constant near 490 us (585 us at slow); a bench that raises en after
