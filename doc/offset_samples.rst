@@ -19,7 +19,7 @@ outside CI. It is written by ``benches/dc_samples.py``, and a new run replaces i
    * - Offset mean
      - 0.060 mV
    * - Smallest and largest offset
-     - -2.384 and 2.503 mV
+     - -2.384 and 2.502 mV
    * - Offset sigma in signoff's own row
      - 1.048 mV
 
@@ -33,5 +33,5 @@ Run
 
 The figures come from ``signoff sim signoff/venquad.toml dc --corner typ --samples 100 -j 3 --out build/dc_samples``
 at typ (tt, 3.3 V, 27 C), with section_hiq extracted from its layout and the other blocks on their schematics.
-The bench is ``benches/dc.sp`` of commit aaf1880 in a tree at commit de76c53. Sample N is drawn with ``.option seed=N``, as in CI,
-and the run took 10 minutes on three cores.
+The bench is ``benches/dc.sp`` of commit fc2c2b7 in a tree at commit 9bcf813. Sample N is drawn with ``.option seed=N``, as in CI,
+and the run took 9 minutes on three cores.
