@@ -55,9 +55,9 @@ row, SIGNOFF PASS). signoff runs no antenna rules, so `make rules` runs the
 kit's antenna deck on it and reads no Ant.* item, with one dantenna on vref
 beside the input pair. Every row of `signoff/venquad.toml` simulates section B
 extracted and every other block on its schematic. The figures below come from
-`.ci/run` on a fresh clone of this design with an empty HOME and Debian's
-python3 first on PATH (both configurations whole, 13 min 52 s on 8 cores),
-and earlier `make signoff` runs wrote the same values. The schematic
+`.ci/run` on a fresh clone of commit ff876a9 with an empty HOME and a copy of
+the locked limits beside it (both configurations whole, 13 min 23 s on 8
+cores). The schematic
 noise figure comes from `build/venv/bin/python3 design/noise_attempts.py`. Corners are typ
 (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
 105 C, passives bcs). Mismatch rows use 40 fixed seeds at typ. "Transistors"
@@ -70,19 +70,19 @@ corner.
 | -0.5 dB edge, code chosen at 27 C and 3.3 V | 19.2 to 20.8 kHz | 19.88 and 20.53 kHz | slow at 105 C, typ at -40 C | transistors |
 | attenuation at 60 kHz | at least 40 dB | 45.09 dB | slow | transistors |
 | passband ripple | at most 0.8 dB | 0.513 dB | fast | transistors |
-| ripple over the mismatch set | at most 0.8 dB | 0.545 dB | typ, sample 31 | transistors |
+| ripple over the mismatch set | at most 0.8 dB | 0.548 dB | typ, sample 19 | transistors |
 | output offset sigma | at most 3 mV | 1.02 mV | typ, 40 samples | transistors |
 | supply current | at most 450 uA | 230 uA | typ | transistors |
 | THD, 2 kHz, 1.5 Vpp out, worst code (3) | at most -60 dB (stretch -70) | -79.5 dB | slow | transistors |
-| output noise, 10 Hz to 20 kHz, from .noise | at most 80 uVrms (stretch 50) | 123.5 uVrms, not met (122.2 on the schematic) | typ | transistors |
-| settling to 1 mV after a 1 V step | at most 300 us | 267.15 us | typ | transistors |
+| output noise, 10 Hz to 20 kHz, from .noise | at most 80 uVrms (stretch 50) | 123.5 uVrms, not met and recorded as out of reach (122.2 on the schematic) | typ | transistors |
+| settling to 1 mV after a 1 V step | at most 300 us | 266.88 us | typ | transistors |
 | DC gain of the step | -0.6 to -0.4 dB | -0.498 to -0.496 dB | all corners | transistors |
 | phase margin, section A / B | at least 55 deg | 83.7 / 66.5 deg | fast | transistors |
 | gain margin, section A / B | at least 10 dB | 36.2 / 43.2 dB | fast | transistors |
 | bias start-up error, 1 us and 1 ms ramps | at most 5 % | 2e-5 % | typ | transistors |
-| overload recovery to 1 mV, vin 1 ms at either rail (own row) | at most 330 us | 297.5 us (269.9 slow, 290.4 typ) | fast | transistors, overload bench |
-| brown-out recovery to 1 mV, vdd 10 us at 0 V (own row) | at most 450 us | 377.0 us (362.7 slow, 367.8 typ) | fast | transistors, brownout bench |
-| peak gain of section B alone (section_hiq) | 8.7 to 9.3 dB | 8.99 to 9.00 dB | all corners | extracted section_hiq |
+| overload recovery to 1 mV, vin 1 ms at either rail (own row) | at most 330 us | 297.5 us (269.9 slow, 290.4 typ), codes 13, 1 and 6 from its own search | fast | transistors, overload bench |
+| brown-out recovery to 1 mV, vdd 10 us at 0 V (own row) | at most 450 us | 377.0 us (362.7 slow, 367.8 typ), codes 13, 1 and 6 from its own search | fast | transistors, brownout bench |
+| peak gain of section B alone (section_hiq) | 8.7 to 9.3 dB | 8.987 to 9.003 dB | all corners | extracted section_hiq |
 | model against transistors, gain at 20 kHz | at most 0.3 dB | 0.013 to 0.022 dB | all corners | model and transistors |
 | model edge (own row) | 19.2 to 20.8 kHz | 19.90 to 20.54 kHz | all corners and the edge row's extremes | model |
 | model ripple (own row) | at most 0.8 dB | 0.517 to 0.560 dB | all corners | model |
