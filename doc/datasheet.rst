@@ -145,7 +145,7 @@ Long mismatch budget
    1.04 and 1.24 mV. R and C mismatch alone moves each section's f0 by 0.05
    to 0.09 % and its Q by 0.03 to 0.05 % (one sigma). The 40-sample
    transistor set at typ gave at most
-   0.545 dB of ripple and 1.02 mV of offset sigma. The full table is in the
+   0.548 dB of ripple and 1.02 mV of offset sigma. The full table is in the
    mismatch budget record (doc/mismatch_budget.rst).
 
 Known limits
