@@ -301,9 +301,12 @@ Pins written once
    share of vdd plus a held level, so a strapped pin falls with vdd in a
    brown-out while a bench can hold a pin from its own source. The response
    bench sets each code on the held levels with alter, as it did on its own
-   sources. The dc, function, noise, thd, hiq, stability, response and model
-   benches read the same figures at typ as before the change (for example
-   123.46 uVrms of noise, 230.37 uA, -94.55 dB of THD, 8.995 dB of hiq_peak).
+   sources. Every changed bench ran at typ afterwards (``signoff sim ...
+   --corner typ --samples 0`` each). The noise bench read 123.46 uVrms, as
+   before the change, and the response bench picked code 6 with the same
+   search edge of 20.322 kHz. The function bench's settling moved from
+   267.15 to 266.88 us, in runs that also carried vref's new diode, so that
+   change is not the pins' alone.
 
 Noise row read as an error
    The locked noise row first gave its three attempts as sentences, and
