@@ -303,10 +303,9 @@ Pins written once
    bench sets each code on the held levels with alter, as it did on its own
    sources. Every changed bench ran at typ afterwards (``signoff sim ...
    --corner typ --samples 0`` each). The noise bench read 123.46 uVrms, as
-   before the change, and the response bench picked code 6 with the same
-   search edge of 20.322 kHz. The function bench's settling moved from
-   267.15 to 266.88 us, in runs that also carried vref's new diode, so that
-   change is not the pins' alone.
+   before the change, and the response bench picked code 6, as before. The
+   function bench's settling moved from 267.15 to 266.88 us, in runs that
+   also carried vref's new diode, so that change is not the pins' alone.
 
 Noise row read as an error
    The locked noise row first gave its three attempts as sentences, and
