@@ -12,9 +12,9 @@ Rin in_source in 100
 .param code=6
 .include benches/pins.spice
 
-Xbias ib_a ib_b vdd vss bias
-Xtrim trim3 trim2 trim1 trim0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss trimdrv
-Xhiq in out vref ib_b t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss section_hiq
+Xbias ib_a ib_b en_on enb vdd vss bias
+Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd vss trimdrv
+Xhiq in out vref ib_b enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss section_hiq
 Cload out vss 5p
 Cwire_ib_a ib_a vss 100f
 Cwire_t3 t3 vss 200f
@@ -25,6 +25,8 @@ Cwire_tb3 tb3 vss 200f
 Cwire_tb2 tb2 vss 200f
 Cwire_tb1 tb1 vss 200f
 Cwire_tb0 tb0 vss 200f
+Cwire_en_on en_on vss 100f
+Cwire_enb enb vss 300f
 
 * the bias's other output, which feeds section A in the filter
 Rload_a vdd ib_a 100k

@@ -58,7 +58,8 @@ def opamp_devices(netlist):
     """Input pair and mirror of the op-amp subcircuit, with their sizes.
 
     The pair has its gates on inp and inn; the mirror devices are the NMOS
-    devices whose drains are the pair's drains.
+    devices whose drains and gates are the pair's drains, which leaves out the
+    disable device on d2.
     """
     text = pathlib.Path(netlist).read_text()
     body = re.search(r"^\.subckt opamp (.*?)^\.ends", text, re.M | re.S | re.I)
@@ -74,7 +75,8 @@ def opamp_devices(netlist):
                             "m": int(re.search(r"\bm=(\d+)", line).group(1)) if " m=" in line else 1})
     pair = [device for device in devices if device["gate"] in ("inp", "inn")]
     drains = {device["drain"] for device in pair}
-    mirror = [device for device in devices if device["kind"] == "nmos" and device["drain"] in drains]
+    mirror = [device for device in devices
+              if device["kind"] == "nmos" and device["drain"] in drains and device["gate"] in drains]
     if len(pair) != 2 or len(mirror) != 2:
         raise BenchError(f"expected an input pair and a two-device mirror in the op-amp, found "
                          f"{[d['name'] for d in pair]} and {[d['name'] for d in mirror]}")
@@ -110,7 +112,11 @@ Vref ref 0 {half}
 
 {probes}
 
-Xbias ib_lowq ib_hiq vdd vss bias
+* enable through the trim driver, as in the filter
+.param code=0
+.include {root}/benches/pins.spice
+Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd vss trimdrv
+Xbias ib_lowq ib_hiq en_on enb vdd vss bias
 {amplifiers}
 
 .control
@@ -121,7 +127,7 @@ set num_threads=1
 """
 
 AMPLIFIER = """* {name}: open loop, follower broken at DC by 1 GH and 1 F
-Xamp_{name} ref inn_{name} out_{name} ib_{name} vdd vss opamp
+Xamp_{name} ref inn_{name} out_{name} ib_{name} enb vdd vss opamp
 Lbreak_{name} out_{name} inn_{name} 1G
 Cbreak_{name} inn_{name} drive_{name} 1
 Vac_{name} drive_{name} ref dc 0 ac 1
@@ -269,7 +275,7 @@ def run_blocks(folder, environment, sections, conditions):
     steps = [block_saves(names)]
     for label, (vdd, temp) in conditions.items():
         steps += condition_steps(label, vdd, temp, names, pair, mirror)
-    deck = BLOCK_DECK.format(header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"],
+    deck = BLOCK_DECK.format(header=environment["SIGNOFF_HEADER"], netlist=environment["SIGNOFF_NETLIST"], root=ROOT,
                              vdd=SEARCH_VDD, half=SEARCH_VDD / 2, probes=probes, amplifiers=amplifiers,
                              steps="\n".join(steps))
     path = folder / "blocks.sp"

@@ -4,8 +4,13 @@ Vss vss 0 0
 Vref ref_source 0 {vdd/2}
 Rref ref_source inp 1k
 
-Xbias ib ib_spare vdd vss bias
-Xamp inp inn out ib vdd vss opamp
+* enable through the trim driver, as in the filter
+.param code=0
+.include benches/pins.spice
+Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd vss trimdrv
+
+Xbias ib ib_spare en_on enb vdd vss bias
+Xamp inp inn out ib enb vdd vss opamp
 Lbreak out inn 1G
 Cbreak inn drive 1
 Vac drive ref_source dc 0 ac 1
@@ -15,7 +20,7 @@ Rload out ref_source 339k
 Cload out ref_source 7.6p
 
 * the spare bias output loaded as in the filter
-Xspare spare_in spare_inn spare_out ib_spare vdd vss opamp
+Xspare spare_in spare_inn spare_out ib_spare enb vdd vss opamp
 Rspare_in ref_source spare_in 1k
 Rspare_fb spare_out spare_inn 1k
 

@@ -22,7 +22,7 @@ Rin in_source vin 1k
 * and 3.3 V, which benches/trimmed.py runs before it sets code and runs this deck.
 .include benches/pins.spice
 
-Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
+Xdut vin vref vout trim3 trim2 trim1 trim0 en vdd vss venquad
 Cload vout vss 5p
 
 .option method=gear reltol=1e-4

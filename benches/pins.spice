@@ -1,4 +1,4 @@
-* Venquad trim pins behind 1 kohm, included by every bench
+* Venquad trim and enable pins behind 1 kohm, included by every bench
 * A pin's source is its rail share of v(vdd) plus its held level. Rail 1 or 0 follows
 * the supply, as a pin strapped on the chip does, and falls with it in a brown-out.
 * Rail 0 with a held level in volts drives the pin from a source of its own, which a
@@ -27,3 +27,12 @@ Rtrim3 trim3_source trim3 1k
 Rtrim2 trim2_source trim2 1k
 Rtrim1 trim1_source trim1 1k
 Rtrim0 trim0_source trim0 1k
+
+* en is high unless a deck sets en_rail=0. Its own source then sits at en_held and,
+* from en_at on, steps by en_step for en_width every en_period with en_edge edges.
+.param en_rail=1 en_held=0 en_step=0 en_at=1 en_edge=1u en_width=1 en_period=2
+.csparam en_rail={en_rail}
+Een en_follow vss vdd vss {en_rail}
+Ven en_source en_follow dc {en_held}
++ pulse({en_held} {en_held+en_step} {en_at} {en_edge} {en_edge} {en_width} {en_period})
+Ren en_source en 1k

@@ -36,7 +36,7 @@ Rin in_source vin 1k
 .param code=0
 .include {root}/benches/pins.spice
 
-Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
+Xdut vin vref vout trim3 trim2 trim1 trim0 en vdd vss venquad
 Cload vout vss 5p
 
 * Floating extracted nets made the operating point fall back to a transient

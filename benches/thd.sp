@@ -16,7 +16,7 @@ Rin in_source vin 1k
 .param code=3
 .include benches/pins.spice
 
-Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
+Xdut vin vref vout trim3 trim2 trim1 trim0 en vdd vss venquad
 Cload vout vss 5p
 
 .option method=gear reltol=1e-5

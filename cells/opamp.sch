@@ -11,7 +11,7 @@ T {input pair, 408 um2 each, weak inversion} 560 -460 0 0 0.2 0.2 {}
 T {gate area keeps Cin near 0.62 pF, a quarter of C2B} 560 -444 0 0 0.2 0.2 {}
 T {0.85 um long, because the kit draws its 3 nm L mismatch per device} 560 -428 0 0 0.2 0.2 {}
 T {bulk to tail in its own n-well} 560 -412 0 0 0.2 0.2 {}
-T {mirror, 960 um2 each for flicker and offset} 200 100 0 0 0.2 0.2 {}
+T {mirror, 960 um2 each for flicker and offset, L at the model's 10 um limit} 200 100 0 0 0.2 0.2 {}
 T {Its gate sits at the voltage that M6 needs, so the systematic} 200 116 0 0 0.2 0.2 {}
 T {offset stays near zero. Above its pole (about 3.6 MHz) the} 200 132 0 0 0.2 0.2 {}
 T {first stage keeps half its gm.} 200 148 0 0 0.2 0.2 {}
@@ -72,6 +72,7 @@ C {devices/ipin.sym} 40 -250 0 0 {name=p1 lab=inp}
 C {devices/ipin.sym} 40 -310 0 0 {name=p2 lab=inn}
 C {devices/opin.sym} 1220 -240 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} 40 -420 0 1 {name=p4 lab=ib}
+C {devices/ipin.sym} 40 260 0 0 {name=p7 lab=enb}
 C {devices/iopin.sym} 40 -560 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} 40 80 0 1 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -480 0 1 {name=MB l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -79,8 +80,8 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 350 -480 0 0 {name=MT l=2u w=28u ng=7 m=1 model=s
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -480 0 0 {name=M7 l=2u w=56u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 -310 0 0 {name=M1 l=0.85u w=480u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 480 -310 0 1 {name=M2 l=0.85u w=480u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 1 {name=M3 l=12u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 0 {name=M4 l=12u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 1 {name=M3 l=10u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 0 0 0 {name=M4 l=10u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1100 0 0 0 {name=M6 l=1u w=32u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 620 -210 0 0 {name=RZ w=1e-6 l=14e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 580 -130 0 0 {name=CC1 model=cap_cmim w=44e-6 l=44e-6 m=1 spiceprefix=X}
@@ -91,3 +92,14 @@ C {devices/lab_wire.sym} 330 -80 0 0 {name=l3 sig_type=std_logic lab=d1}
 C {devices/lab_wire.sym} 560 -60 0 0 {name=l4 sig_type=std_logic lab=d2}
 C {devices/lab_wire.sym} 670 -160 0 0 {name=l5 sig_type=std_logic lab=cz}
 C {devices/lab_pin.sym} 1060 -480 0 0 {name=l6 sig_type=std_logic lab=ib}
+T {disable: holds M6's gate at vss, because with the tail off d2 floats} 680 340 0 0 0.2 0.2 {}
+T {and M6 could pull out low} 680 356 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 260 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 820 230 820 200 {lab=d2}
+C {devices/lab_pin.sym} 820 200 3 0 {name=l7 sig_type=std_logic lab=d2}
+N 780 260 750 260 {lab=enb}
+C {devices/lab_pin.sym} 750 260 0 0 {name=l8 sig_type=std_logic lab=enb}
+N 820 290 820 320 {lab=vss}
+C {devices/lab_pin.sym} 820 320 1 0 {name=l9 sig_type=std_logic lab=vss}
+N 820 260 850 260 {lab=vss}
+C {devices/lab_pin.sym} 850 260 2 0 {name=l10 sig_type=std_logic lab=vss}

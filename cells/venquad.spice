@@ -1,12 +1,12 @@
 * Venquad top level
-.subckt venquad vin vref vout trim3 trim2 trim1 trim0 vdd vss
+.subckt venquad vin vref vout trim3 trim2 trim1 trim0 en vdd vss
 
-Xbias ib_a ib_b vdd vss bias
-Xtrim trim3 trim2 trim1 trim0 t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss trimdrv
+Xbias ib_a ib_b en_on enb vdd vss bias
+Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd vss trimdrv
 
 * lowest pole-Q first, both inverting
-Xlowq vin mid vref ib_a t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss section_lowq
-Xhiq mid vout vref ib_b t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss section_hiq
+Xlowq vin mid vref ib_a enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss section_lowq
+Xhiq mid vout vref ib_b enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss section_hiq
 
 * estimated wire loads between blocks
 Cwire_mid mid vss 150f
@@ -20,4 +20,6 @@ Cwire_tb3 tb3 vss 200f
 Cwire_tb2 tb2 vss 200f
 Cwire_tb1 tb1 vss 200f
 Cwire_tb0 tb0 vss 200f
+Cwire_en_on en_on vss 100f
+Cwire_enb enb vss 300f
 .ends venquad

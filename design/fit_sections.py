@@ -50,7 +50,7 @@ Rref ref_source vref 100
 Vin in_source 0 dc 1.65 ac 1
 Rin in_source vin 1k
 {trims}
-Xdut vin vref vout trim3 trim2 trim1 trim0 vdd vss venquad
+Xdut vin vref vout trim3 trim2 trim1 trim0 en vdd vss venquad
 Cload vout vss 5p
 .nodeset v(xdut.xbias.vbn)=0.9 v(xdut.xbias.vbp)=2.2
 
@@ -67,6 +67,7 @@ wrdata fit_{code}.txt v(xdut.mid) v(vout)
 def simulate(folder, code, netlists):
     includes = "\n".join(f".include {path}" for path in netlists)
     trims = "\n".join(f"Rtrim{bit} {'vdd' if (code >> bit) & 1 else 'vss'} trim{bit} 1k" for bit in range(4))
+    trims += "\nRen vdd en 1k"
     deck = folder / f"fit_{code}.sp"
     deck.write_text(DECK.format(code=code, models=models_root(), includes=includes, trims=trims, sweep=FIT_SWEEP))
     run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)

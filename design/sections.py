@@ -211,9 +211,9 @@ def netlist(name, values):
         f"* f0 {section['f0_hz']:.1f} Hz, Q {section['q']:.4f}, DC gain {section['gain']:.4f}",
     ]
     lines += [
-        f".subckt {cell} in out vref ib t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss",
+        f".subckt {cell} in out vref ib enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss",
         "",
-        "Xamp vref y out ib vdd vss opamp",
+        "Xamp vref y out ib enb vdd vss opamp",
     ]
     if "vref_diode_um" in section:
         side = section["vref_diode_um"]

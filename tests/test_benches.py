@@ -113,8 +113,10 @@ def test_pins_follow_the_code_the_supply_and_their_held_levels(tmp_path):
     run = subprocess.run(["ngspice", "-b", "pins_levels.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
     levels = {name: [float(value) for value in values.split()]
-              for name, values in re.findall(r"^(full|dip|moved) (.+)$", run.stdout, re.M)}
-    # code 9 sets trim3 and trim0; trim2 is held at 1.2 V from its own source
-    assert levels["full"] == pytest.approx([3.0, 1.2, 0.0, 3.0], abs=1e-3)
-    assert levels["dip"] == pytest.approx([2.0, 1.2, 0.0, 2.0], abs=1e-3)
-    assert levels["moved"] == pytest.approx([2.0, 1.2, 0.7, 2.0], abs=1e-3)
+              for name, values in re.findall(r"^(full|dip|moved|pulse) (.+)$", run.stdout, re.M)}
+    # code 9 sets trim3 and trim0; trim2 is held at 1.2 V from its own source; en follows vdd
+    assert levels["full"] == pytest.approx([3.0, 1.2, 0.0, 3.0, 3.0], abs=1e-3)
+    assert levels["dip"] == pytest.approx([2.0, 1.2, 0.0, 2.0, 2.0], abs=1e-3)
+    assert levels["moved"] == pytest.approx([2.0, 1.2, 0.7, 2.0, 2.0], abs=1e-3)
+    # en from its own source: 0.4 V, then 1.9 V from 2 us for 3 us
+    assert levels["pulse"] == pytest.approx([0.4, 1.9, 0.4], abs=1e-3)

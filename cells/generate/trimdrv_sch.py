@@ -3,8 +3,9 @@
 from schematic import with_note, write
 
 lines = ["v {xschem version=3.4.8RC file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}"]
-pins = [("ipin", f"trim{k}") for k in (3, 2, 1, 0)] + [("opin", f"t{k}") for k in (3, 2, 1, 0)] \
-     + [("opin", f"tb{k}") for k in (3, 2, 1, 0)] + [("iopin", "vdd"), ("iopin", "vss")]
+pins = [("ipin", f"trim{k}") for k in (3, 2, 1, 0)] + [("ipin", "en")] + [("opin", f"t{k}") for k in (3, 2, 1, 0)] \
+     + [("opin", f"tb{k}") for k in (3, 2, 1, 0)] + [("opin", "en_on"), ("opin", "enb")] \
+     + [("iopin", "vdd"), ("iopin", "vss")]
 for n, (sym, lab) in enumerate(pins):
     lines.append(f"C {{devices/{sym}.sym}} -400 {-300 + 30 * n} 0 0 {{name=p{n + 1} lab={lab}}}")
 
@@ -43,6 +44,10 @@ for row, k in enumerate((3, 2, 1, 0)):
     lines.append(f"T {{bit {k}}} -200 {y - 20} 0 0 0.3 0.3 {{}}")
     inverter(100, y, f"trim{k}", f"tb{k}", "1u", "2u")
     inverter(400, y, f"tb{k}", f"t{k}", "1u", "2u")
+
+lines.append("T {enable, enb for the op-amps and bias, en_on for the bias pull-ups} -200 1780 0 0 0.3 0.3 {}")
+inverter(100, 1800, "en", "enb", "1u", "2u")
+inverter(400, 1800, "enb", "en_on", "1u", "2u")
 
 lines_out = "\n".join(lines) + "\n"
 
