@@ -6,6 +6,7 @@ Venquad brown-out: vdd at 0 V for 10 us with vin and vref held, and the recovery
 .csparam drop_at={drop_at}
 .csparam back_at={drop_at+edge+dip+edge}
 .csparam stop_at={stop}
+.csparam edge_dip_mid={edge+dip/2}
 
 Vdd vdd 0 pwl(0 0 {ramp} {vdd}
 + {drop_at} {vdd} {drop_at+edge} 0 {drop_at+edge+dip} 0 {drop_at+edge+dip+edge} {vdd})
@@ -17,8 +18,10 @@ Rin in_source vin 1k
 
 * The code comes from the trim search of this run's process and passives at 27 C
 * and 3.3 V, which benches/trimmed.py runs before it sets code and runs this deck.
-* The trim pins follow vdd, so they fall with it during the dip.
+* The trim pins follow vdd, so they fall with it during the dip. en comes from its own
+* source and stays high, so the dip tests the start-up branch rather than the enable.
 .include benches/pins.spice
+.param en_rail=0 en_held={vdd}
 
 Xdut vin vref vout trim3 trim2 trim1 trim0 en vdd vss venquad
 Cload vout vss 5p
@@ -26,7 +29,7 @@ Cload vout vss 5p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vout vdd xdut.ib_a xdut.ib_b trim3 trim2 trim1 trim0
+save vout vdd en xdut.ib_a xdut.ib_b trim3 trim2 trim1 trim0
 tran 0.5u $&stop_at 0 1u
 
 let last = length(time) - 1
@@ -83,7 +86,16 @@ if back < 0
   echo "error: no recovery found"
   quit 1
 end
+* en held through the dip
+let dip_mid = drop_at + edge_dip_mid
+let en_in_dip = -1
+meas tran en_in_dip find v(en) at=$&dip_mid
+if en_in_dip < 0.9*v(vdd)[last]
+  echo "error: en fell during the dip ($&en_in_dip V)"
+  quit 1
+end
+
 let brownout_recovery_us = 1e6*(back - back_at)
-print brownout_recovery_us
+print brownout_recovery_us en_in_dip
 .endc
 .end
