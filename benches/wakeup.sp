@@ -4,7 +4,11 @@ Venquad wake-up: vout to 1 mV of its final value after en rises, from three inpu
 * Three cycles of en low for hold and high for awake. vin moves to the next level as
 * en falls: vref + 0.8 V, vref - 0.8 V, then vref + 0.33 V, where section B saturates
 * longest. hold is about eight of the slowest passive time constants at slow (585 us),
-* so every node has drifted to within 1 mV of vin when en rises; the bench checks x.
+* so every node has finished drifting towards vin when en rises. The bench checks x of
+* section B: it must lie within 10 mV of vin and have moved less than 0.5 mV in the
+* last 0.5 ms. At fast the
+* switches' leakage holds x 4.8 mV above vin at vref - 0.8 V, so 1 mV of vin is out
+* of reach there, while the charge that sets the wake-up is in place.
 .param ramp=10u edge=1u hold=5m awake=1.5m
 .param period={hold+awake}
 .param high={vdd/2+0.8} low={vdd/2-0.8} mid={vdd/2+0.33}
@@ -50,9 +54,10 @@ let rises[1] = rise_2
 let rises[2] = rise_3
 let wake = vector(3)
 let drift = vector(3)
+let offset = vector(3)
 let swing = vector(3)
 let vout_ref = v(vout) - v(vref)
-let x_vin = abs(v(xdut.xhiq.x) - v(vin))
+let x_vin = v(xdut.xhiq.x) - v(vin)
 let vsg_a_t = v(vdd) - v(xdut.ib_a)
 let vsg_b_t = v(vdd) - v(xdut.ib_b)
 let k = 0
@@ -62,15 +67,23 @@ while k < 3
   let final_to = rise + awake - 10u
   let check_at = rise + awake - 200u
 
-  * every node drifted to vin just before en rises
+  * drift finished just before en rises
   let before = rise - 10u
-  let x_left = -1
+  let earlier = before - 500u
+  let x_left = -10
+  let x_then = -10
   meas tran x_left find x_vin at=$&before
-  if x_left < 0 | x_left > 1m
-    echo "error: x of section B is $&x_left V from vin just before en rises at $&rise s"
+  meas tran x_then find x_vin at=$&earlier
+  if x_left < -5 | x_then < -5
+    echo "error: x of section B not read before en rises at $&rise s"
     quit 1
   end
-  let drift[k] = 1e3*x_left
+  if abs(x_left) > 10m | abs(x_left - x_then) > 0.5m
+    echo "error: x of section B is $&x_left V from vin ($&x_then V 0.5 ms before) when en rises at $&rise s"
+    quit 1
+  end
+  let offset[k] = 1e3*abs(x_left)
+  let drift[k] = 1e3*abs(x_left - x_then)
 
   * live bias at the end of the cycle
   let vsg_a = -1
@@ -122,7 +135,8 @@ let wake_mid_us = wake[2]
 let wakeup_us = vecmax(wake)
 let outside_us = vecmax(swing)
 let x_drift_mv = vecmax(drift)
+let x_offset_mv = vecmax(offset)
 echo "outside vref +- 0.9 V: $&swing us"
-print wakeup_us wake_high_us wake_low_us wake_mid_us outside_us x_drift_mv
+print wakeup_us wake_high_us wake_low_us wake_mid_us outside_us x_offset_mv x_drift_mv
 .endc
 .end
