@@ -15,8 +15,9 @@ METAL5, TOPMETAL1 = (67, 0), (126, 0)
 
 # sizes from cells/opamp.sch (a quad segment is half a device)
 PAIR = dict(w=240, l=0.85, ng=24)
-MIRROR = dict(w=40, l=12, ng=4)
+MIRROR = dict(w=48, l=10, ng=4)
 SECOND = dict(w=32, l=1, ng=4)
+HOLD = dict(w=1, l=0.45, ng=1)
 UNIT_L, UNIT_W = 2, 4
 SOURCES = {"MB": 1, "MT": 7, "M7": 14}
 RZ = dict(w=1, l=14)
@@ -207,9 +208,10 @@ def draw(layout, values):
     x_riser = {net: pair_ring[2] + 1.6 + RISER * k for k, net in enumerate(("inp", "d1", "d2", "tail"))}
     x_vss = x_riser["tail"] + 2.0
     x_ib = x_vss + 3.0
+    x_enb = x_ib + 3.0
 
     # MB, MT and M7 in one row of a vdd well
-    right = x_ib + 2.0
+    right = x_enb + 2.0
     row_y = pair_ring[3] - 13.0
     sources, x = {}, right
     for name, fingers in SOURCES.items():
@@ -241,6 +243,13 @@ def draw(layout, values):
     drawing.via1(rz_mid, rz_y - 0.28)
     rz_top = rz_y + RZ["l"] + 0.28
     drawing.via1(rz_mid, rz_top)
+
+    # M8 over M6's left end, its gate line one track above M6's vss line
+    m8_y = m6_levels["vss"] + TRACK + 0.45
+    m8 = Transistor(drawing, "nmosHV", HOLD["w"], HOLD["l"], HOLD["ng"], right, m8_y)
+    m8_levels = {"d2": m8.top + 0.6, "vss": m8.top + 0.6 + TRACK}
+    m8.connect(m8_levels["vss"], m8_levels["d2"])
+    m8.gate(m8_y - 0.45)
 
     # Cc units side by side, joined on both plates
     cc_x, cc_y = mirror_ring[2] + 3.0, 0.6
@@ -323,7 +332,7 @@ def draw(layout, values):
     metal1_to_metal3(drawing, diode_x, diode_y)
     drawing.vline(METAL3, diode_x, diode_y, min(pair_lines["inp"]))
 
-    # tail to MT, d2 to M6's gate and Rz
+    # tail to MT, d2 to M6's gate, Rz and M8
     drawing.vline(METAL3, x_riser["tail"], min(pair_lines["tail"]), max(pair_lines["tail"]))
     drawing.hline(METAL2, x_riser["tail"], sources["MT"].x + sources["MT"].width, levels["tail"])
     drawing.via2(x_riser["tail"], levels["tail"])
@@ -331,6 +340,8 @@ def draw(layout, values):
     drawing.hline(METAL2, x_riser["d2"], rz_mid, m6_y - 0.45)
     drawing.via2(x_riser["d2"], m6_y - 0.45)
     drawing.vline(METAL3, x_riser["d2"], m6_y - 0.45, max(pair_lines["d2"]))
+    drawing.hline(METAL2, x_riser["d2"], m8.strip(1), m8_levels["d2"])
+    drawing.via2(x_riser["d2"], m8_levels["d2"])
 
     # ib to the gates and MB's drain
     drawing.hline(METAL2, x_ib, row_right, row_y - 0.45)
@@ -340,6 +351,12 @@ def draw(layout, values):
     drawing.vline(METAL3, x_ib, row_y - 0.45, top - TERMINAL)
     terminal("ib", x_ib)
 
+    # enb to M8's gate
+    drawing.hline(METAL2, x_enb, m8.x + 0.34 + HOLD["l"] / 2, m8_y - 0.45)
+    drawing.via2(x_enb, m8_y - 0.45)
+    drawing.vline(METAL3, x_enb, m8_y - 0.45, top - TERMINAL)
+    terminal("enb", x_enb)
+
     # vdd to the sources and the well tie
     drawing.hline(METAL2, right, x_vdd, levels["vdd"])
     drawing.via2(x_vdd, levels["vdd"])
@@ -348,9 +365,11 @@ def draw(layout, values):
     drawing.vline(METAL3, x_vdd, levels["vdd"], top - TERMINAL)
     terminal("vdd", x_vdd)
 
-    # vss to M6's sources and the mirror ring
+    # vss to the sources of M6 and M8 and the mirror ring
     drawing.hline(METAL2, x_vss, right + m6.width, m6_levels["vss"])
-    drawing.via2(x_vss, m6_levels["vss"])
+    drawing.hline(METAL2, x_vss, m8.strip(0), m8_levels["vss"])
+    for level in (m6_levels["vss"], m8_levels["vss"]):
+        drawing.via2(x_vss, level)
     metal1_to_metal3(drawing, x_vss, mirror_ring[3] - TIE / 2)
     drawing.vline(METAL3, x_vss, mirror_ring[3] - TIE / 2, top - TERMINAL)
     terminal("vss", x_vss)

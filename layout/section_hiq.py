@@ -36,7 +36,7 @@ SPACE = 2.0
 OPAMP_NETS = {"inp": "vref", "inn": "y"}
 
 # section ports labelled on their own terminal, the rest on their track
-PORTS = ["in", "out", "vref", "ib", "t3", "t2", "t1", "t0", "tb3", "tb2", "tb1", "tb0", "vdd", "vss"]
+PORTS = ["in", "out", "vref", "ib", "enb", "t3", "t2", "t1", "t0", "tb3", "tb2", "tb1", "tb0", "vdd", "vss"]
 
 
 def dbox(layout, box):
