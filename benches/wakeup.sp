@@ -7,7 +7,7 @@ Venquad wake-up: vout to 1 mV of its final value after en rises, from three inpu
 * so every node has finished drifting towards vin when en rises. The bench checks x of
 * section B: it must lie within 10 mV of vin and have moved less than 0.5 mV in the
 * last 0.5 ms. At fast the
-* switches' leakage holds x 4.8 mV above vin at vref - 0.8 V, so 1 mV of vin is out
+* switches' leakage holds x 3 to 5 mV above vin at vref - 0.8 V, so 1 mV of vin is out
 * of reach there, while the charge that sets the wake-up is in place.
 .param ramp=10u edge=1u hold=5m awake=1.5m
 .param period={hold+awake}

@@ -12,7 +12,8 @@ resistor together, and one code a part sets the edge.
 
 Venquad has no digital logic. The trim pins drive a transistor-level
 inverter pair a bit (trimdrv) that holds the transmission gates of the trim
-segments, so there is no RTL view and no OpenROAD flow.
+segments, so there is no RTL view and no OpenROAD flow. An inverter pair in
+the same block buffers en, which powers the filter down while it is low.
 
 Pins
 ----
@@ -25,6 +26,7 @@ vin           input      vref +- 0.8 V, from a source of at most 1 kohm
 vref          input      vdd/2, from a source of at most 100 ohm
 vout          output     vref +- 0.75 V into 5 pF, no DC load
 trim3..trim0  input      0 or vdd, static; a higher code lowers the edge
+en            input      0 or vdd; high runs the filter, low powers it down
 ============  =========  ==============================================
 
 Electrical characteristics
@@ -102,6 +104,24 @@ Reference and ADC connection
    The ADC must therefore sample vout against vref, not against vss, so that
    the feedthrough cancels. A vref source of more than 100 ohm raises the
    floor in proportion and also adds its own noise at the output.
+
+Power-down
+   With en low the bias core, its start-up pull-up and both op-amps are off,
+   and the filter draws leakage only: 0.006 nA at typ, under 0.001 nA at
+   slow and 2.9 nA at fast, read 5 ms after the supply ramp (shutdown
+   bench). vout is then undriven and drifts to vin through the filter's
+   resistors, to within a few millivolts (switch leakage holds the nodes 3
+   to 5 mV above vin at fast with vin at vref - 0.8 V). When en rises, the
+   bias starts through its start-up branch within microseconds, but the
+   charge that C1B holds for vin - vref leaves through R3B into C2B. vout
+   therefore swings from rail to rail and stays outside vref +- 0.9 V for up
+   to 108 us after en rises, and it reaches 1 mV of its final value within
+   359 to 368 us (wakeup bench, with vin held at vref + 0.8 V, vref - 0.8 V
+   and vref + 0.33 V through the power-down, at the code of each corner's
+   trim search). The ADC must not sample vout for the first 450 us after en
+   rises. The inputs may stay driven while en is low. These figures come
+   from ``signoff sim signoff/venquad.toml shutdown wakeup`` at typ, slow
+   and fast with section_hiq extracted.
 
 Trim procedure
    Each part is trimmed once, at 27 C and 3.3 V. The edge falls by about

@@ -316,6 +316,103 @@ Noise row read as an error
    ``design/noise_attempts.py`` on the design of commit 86bf8fd gave the
    same seven figures as the first runs, 121.0 uVrms at best.
 
+Power-down
+----------
+
+With en low, trimdrv's enable pair gives enb high and en_on low. The bias
+then pulls vbp to vdd and vbn to vss, holds its start-up node sx at vss with
+the pull-up off, and pulls both ib lines to vdd. Each op-amp's M8 (1/0.45 um)
+holds M6's gate at vss, because with the tail off d2 floats and M6 could pull
+out low. vout is undriven and drifts to vin through the filter's resistors.
+
+Devices outside the models' range
+   The op-amp's mirror (80/12 um) and the bias's start-up pull-up (0.3/100 um)
+   were longer than the 10 um up to which the HV models are fitted, so their
+   figures were extrapolated. The mirror is now 96/10 um, the same gate area,
+   and the pull-up is ten 0.3/10 um devices in series, which act as the one
+   long device did (230.37 uA of supply current at typ, as before).
+   tests/test_device_range.py reads every sg13_hv device in the xschem
+   netlists, the section and top netlists and section_hiq as extracted, and
+   fails on L outside 0.45 (nmos) or 0.40 (pmos) to 10 um or less than
+   0.3 um of width per finger. On the old netlists it names XM3 and XM4 of
+   the op-amp, XM7 of the bias and the mirror's fingers in the extraction.
+
+Offset sigma moved with the draw order
+   The 40-seed offset on the schematic read 1.439 mV after this change,
+   against 1.171 mV before (``signoff sim signoff/venquad.toml dc
+   --schematic --corner typ --samples 40``). The mirror is not the cause:
+   the same run with the mirror put back to 80/12 um read 1.431 mV, and
+   widths of 66.4 and 150 um at L 10 um read 1.439 and 1.438 mV. We read it
+   as a new sample set rather than a new design: the mismatch draws are
+   taken device by device, so the added enable devices and the stacked
+   pull-up shift the draw of every device after them. Over 120 seeds the
+   old design read 1.39 mV (119 samples, sample 41 stalled at vref's diode
+   14.2 us into the ramp) and the new one 1.54 mV (all 120 ran), about one
+   standard error apart for sets of this size. The CI figure over 40 seeds
+   moves with it, well inside the 3 mV limit.
+
+Other figures after the change
+   At typ with section_hiq extracted (``signoff sim signoff/venquad.toml
+   BENCH --corner typ --samples 0``) the noise reads 123.52 uVrms against
+   123.46 before, settling 267.39 against 266.88 us, Q of either section
+   within 0.055 % of design (0.06 % before, so the resistor corrections were
+   not fitted again), and the model offset sigma 1.13 mV. THD at slow is
+   -79.47 dB as before, and the phase margins at fast are 84.7 and 66.7 deg
+   (83.7 and 66.5 before). The noise is 0.06 uVrms worse, which we put down
+   to the shorter mirror's flicker share.
+
+Shutdown current read too early
+   A first shutdown deck read the current from 1.9 to 2.0 ms after the
+   ramp and read a few picoamperes of either sign at typ. A 10 ms run showed
+   why: the filter's nodes drift into place through its resistors with a
+   time constant near 0.5 ms, and their junctions to vdd carry that drift,
+   11 pA at 0.5 ms against 6.2 pA of leakage at typ. The bench now reads
+   4.9 to 5.0 ms after the ramp and fails unless a read at 2.5 ms agrees.
+   It gives 0.0062 nA at typ, under 0.001 nA at slow and 2.9 nA at fast.
+   The planted fault ib_line_left_biased wires the source of ib_b's
+   power-down device to vss, which pulls op-amp B's ib line low while en is
+   low, and the same deck then reads 167 uA at typ.
+
+Wake-up from a drifted filter
+   The wakeup bench holds en low for 5 ms, about eight of the slowest
+   passive time constants at slow, with vin at vref + 0.8 V, vref - 0.8 V
+   and vref + 0.33 V in turn, and measures vout to 1 mV of its final value
+   after en rises, at the code of the run's own trim search. It first
+   checked x of section B against vin at the end of en's edge, when the
+   op-amps had already moved it by 2.9 mV; the check now reads 10 us before
+   en rises. At fast the switches' leakage holds x 3 to 5 mV above vin with
+   vin at vref - 0.8 V (4.8 mV on the schematic, 3.3 mV extracted), a
+   settled offset rather than drift, so the plan's 1 mV of vin cannot be
+   reached there. The bench instead requires x within 10 mV of vin and less
+   than 0.5 mV of movement over the last 0.5 ms. Wake-up reads 361.9, 358.9
+   and 368.1 us at typ, slow and fast, worst with vin at vref + 0.33 V as
+   the review predicted, and vout stays outside vref +- 0.9 V for up to
+   108 us, longer than the 60 us at a rail that the behavioural model gave.
+
+Start-up from en
+   The startup bench runs a second transient in which en rises 200 us after
+   the supply ramp, with the supply up, and its error_pct is the worse of
+   the two starts. The disabled op-amp draws 0.012 nA at typ before en rises
+   and both op-amps reach their live currents within 20 us. The bias stays
+   off with the open_startup_branch fault in both starts (100 % error at
+   typ on a patched copy).
+
+Mirror and M8 in the drawing
+   The mirror quad follows the new M3 and M4 and is drawn as before, two
+   halves of 48/10 um with 4 fingers each in the ABBA quad inside its own
+   tie ring. It is 16 um narrower and 4 um taller than the 80/12 um quad, so
+   Cc and everything to its right, the rppd array included, now sit 16 um
+   further left, and the section measures 846.4 x 445.4 um. M8 sits over the
+   left end of M6, about 15 um from the mirror's tie ring. Its drain joins
+   the d2 riser, its source the vss riser, and its gate rises beside ib to a
+   terminal on the top edge, where enb is labelled as a port like ib. The
+   source row, M6 and Rz moved 3 um right to make room for that riser. In
+   ``signoff run signoff/section_hiq.toml`` DRC found no violation, LVS
+   matched 378 devices and 15 ports, hiq_peak read 8.995, 8.988 and
+   9.004 dB at typ, slow and fast, and all three planted faults were
+   caught. ``make rules`` passed LU.b (farthest N+ area 15.2 um from a tie)
+   and the kit's antenna deck reported no Ant.* item.
+
 Model
 -----
 

@@ -309,7 +309,10 @@ with that stage named.
      - margin on wakeup
      - The powerdown bench, with saturation, sets the figure. The datasheet
        says vout swings rail to rail for about 60 us after en rises.
-     - open: the power-down stage (wakeup row)
+     - wakeup row at every corner (benches/wakeup.sp with the searched
+       code, vin at vref + 0.8, - 0.8 and + 0.33 V): 361.9, 358.9 and
+       368.1 us at typ, slow and fast, vout outside vref +- 0.9 V for up to
+       108 us; the datasheet's power-down note
    * - R30
      - vdd_sw's capacitor charges through its resistor after the supply
        ramp and reads as shutdown current if taken early.
@@ -331,7 +334,9 @@ with that stage named.
        outside the HV models' L range.
      - margin of unknown size
      - Every device inside its model's range, with a test over the netlists.
-     - open: the power-down stage (device-range test)
+     - tests/test_device_range.py over the xschem netlists, the section and
+       top netlists and section_hiq extracted; the mirror is 96/10 um and the
+       pull-up ten 0.3/10 um devices in series
    * - R33
      - The model reads section_hiq's schematic while the transistors use the
        extracted core, and its one compared point sits where the error
@@ -370,8 +375,9 @@ with that stage named.
        the devices leak, so a bias sink left half on would pass.
      - a weak row hides a fault
      - shutdown_current at most 10 nA at typ and 100 nA at every corner.
-     - open: the power-down stage (shutdown_current and the planted enable
-       fault)
+     - shutdown_current and shutdown_current_typ (benches/shutdown.sp,
+       0.0062 nA at typ and 2.9 nA at fast, extracted section_hiq); the
+       ib_line_left_biased fault reads 167 uA at typ
    * - R38
      - The locked noise row gave its attempts as sentences, and signoff reads
        each out_of_reach entry as the path of a record file, so the row read
@@ -421,7 +427,10 @@ with that stage named.
      - wakeup reads optimistic
      - en held low until x of section B is within 1 mV of vin, checked by
        the bench before en rises.
-     - open: the power-down stage (wakeup bench)
+     - wakeup bench, which reads x of section B 10 us before en rises and
+       fails unless it lies within 10 mV of vin and moved less than 0.5 mV
+       in the last 0.5 ms (switch leakage holds x 3 to 5 mV off vin at fast,
+       see the design notes)
    * - R43
      - rhigh at bcs and 105 C is about 0.62 of typical, so 5 Mohm and 20 pF
        for vdd_sw has its corner at 2.45 kHz at fast, not 1.6 kHz.
@@ -446,15 +455,19 @@ with that stage named.
      - Seven time constants of the run's own corner everywhere. The pin
        include takes each pin's source level as a parameter, so brownout
        can hold en from its own source.
-     - benches/pins.spice (rail and held level for each pin, tested in
-       tests/test_benches.py); the rest is open for the power-down stage
+     - benches/pins.spice (rail and held level for each pin, en with its own
+       pulse, tested in tests/test_benches.py); brownout holds en from its
+       own source and fails if en falls in the dip; the shutdown read waits
+       5 ms after the ramp for the filter's own drift, and the vdd_sw time
+       constants are open for the supply-rejection stage
    * - R46
      - One powerdown bench that reads the shutdown current and runs three
        wake-ups is a 15 ms transient, and the planted enable fault would
        rerun it at every corner.
      - CI past its aim
      - shutdown and wakeup as two benches, with the fault on the short one.
-     - open: the power-down stage
+     - the shutdown bench (a 5 ms transient of a disabled filter, about 3 s
+       at each corner) carries the ib_line_left_biased fault
    * - C4
      - vin held at a rail for 1 ms saturates both op-amps, and the filter
        must come back within the settling budget after the release.

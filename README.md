@@ -9,9 +9,9 @@ section gains set so that both op-amp outputs peak at the output's level
 (Continuous Time Active Analog Filters, Chapter 10, Sections 10.3.2 and 10.3.3).
 
 ```
-                     trim3..trim0
+                  trim3..trim0, en
                           |
-                     +---------+  t3..t0, tb3..tb0 (static)
+                     +---------+  t3..t0, tb3..tb0 (static), enb
                      | trimdrv |-----------+-------------------+
                      +---------+           |                   |
  vin --(source <= 1 k)--> +----------------+--+   +------------+-------+
@@ -21,7 +21,8 @@ section gains set so that both op-amp outputs peak at the output's level
                           +---------+---------+   +---------+----------+
                                     | ib_a                  | ib_b
                           +---------+-----------------------+----------+
-                          | bias: beta multiplier, rppd, start-up      |
+                          | bias: beta multiplier, rppd, start-up,     |
+                          | off with en_on and enb from trimdrv        |
                           +--------------------------------------------+
  vref (vdd/2, from at most 100 ohm) is the signal ground: it drives both
  op-amps' non-inverting inputs and returns C1A and C1B.
@@ -37,6 +38,15 @@ noise row is out of reach (see the design notes). Venquad has no digital logic:
 the trim pins feed a transistor-level driver, so it has no RTL view and no
 OpenROAD flow.
 
+While en is low the filter is powered down. The driver's enable pair gives
+enb high and en_on low, the bias turns its core and start-up pull-up off and
+pulls both ib lines to vdd, and each op-amp holds its output device's gate
+at vss, so vout is undriven and drifts to vin through the resistors. When en
+rises, the bias starts through its start-up branch as it does after a supply
+ramp. Every device lies inside its model's fitted range (L up to 10 um, at
+least 0.3 um of width per finger), which tests/test_device_range.py checks on
+every netlist the project writes and on section_hiq as extracted.
+
 ## Pins
 
 | Pin | Direction | Range |
@@ -46,6 +56,7 @@ OpenROAD flow.
 | vref | input | vdd/2, from at most 100 ohm |
 | vout | output | vref +- 0.75 V into 5 pF, no DC load |
 | trim3..trim0 | input | 0 or vdd, static |
+| en | input | 0 or vdd; high runs the filter, low powers it down |
 
 ## Results
 
