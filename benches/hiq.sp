@@ -31,7 +31,7 @@ Cwire_enb enb vss 300f
 * the bias's other output, which feeds section A in the filter
 Rload_a vdd ib_a 100k
 
-.nodeset v(xbias.vbn)=0.9 v(xbias.vbp)={vdd-1.1}
+.nodeset v(xbias.vbn)=0.9 v(xbias.vbp)={vdd-1.1} v(en_on)={vdd} v(enb)=0
 .control
 set num_threads=1
 save v(vdd) v(ib_b) v(out)

@@ -17,6 +17,7 @@ Cload vout vss 5p
 * one; 10 Tohm from every node lets it converge directly
 .option rshunt=1e13
 .nodeset v(xdut.xbias.vbn)=0.9 v(xdut.xbias.vbp)={vdd-1.1}
+.nodeset v(xdut.en_on)={vdd} v(xdut.enb)=0
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ Rref ref_source inp 1k
 Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd vss trimdrv
 
 Xbias ib ib_spare en_on enb vdd vss bias
+.nodeset v(en_on)={vdd} v(enb)=0
 Xamp inp inn out ib enb vdd vss opamp
 Lbreak out inn 1G
 Cbreak inn drive 1

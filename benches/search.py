@@ -43,6 +43,7 @@ Cload vout vss 5p
 * one; 10 Tohm from every node moves the edge by under 1e-5.
 .option rshunt=1e13
 .nodeset v(xdut.xbias.vbn)={vbn} v(xdut.xbias.vbp)={vbp}
+.nodeset v(xdut.en_on)={vdd} v(xdut.enb)=0
 
 .control
 set num_threads=1

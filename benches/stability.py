@@ -57,6 +57,7 @@ Vprobe_b vout_b drive_b dc 0 ac 1
 Iprobe_b 0 vout_b dc 0 ac 0
 Cload_b vout_b vss 5p
 .nodeset v(xbias_a.vbn)=0.9 v(xbias_a.vbp)={vbp} v(xbias_b.vbn)=0.9 v(xbias_b.vbp)={vbp}
+.nodeset v(en_ona)={vdd} v(en_onb)={vdd} v(enba)=0 v(enbb)=0
 
 .control
 set num_threads=1

@@ -25,7 +25,7 @@ Xamp_b mid out_b out_b ib_b enb vdd_b vss opamp
 Cload_a out_a vss 5p
 Cload_b out_b vss 5p
 
-.nodeset v(xbias.vbn)=0.9 v(xbias.vbp)=2.2
+.nodeset v(xbias.vbn)=0.9 v(xbias.vbp)=2.2 v(en_on)={vdd} v(enb)=0
 .option method=gear reltol=1e-4
 .control
 set num_threads=1

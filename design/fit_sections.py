@@ -52,7 +52,7 @@ Rin in_source vin 1k
 {trims}
 Xdut vin vref vout trim3 trim2 trim1 trim0 en vdd vss venquad
 Cload vout vss 5p
-.nodeset v(xdut.xbias.vbn)=0.9 v(xdut.xbias.vbp)=2.2
+.nodeset v(xdut.xbias.vbn)=0.9 v(xdut.xbias.vbp)=2.2 v(xdut.en_on)=3.3 v(xdut.enb)=0
 
 .control
 set num_threads=1

@@ -397,6 +397,16 @@ Start-up from en
    off with the open_startup_branch fault in both starts (100 % error at
    typ on a patched copy).
 
+Operating point lost in gmin stepping at slow
+   The first CI run after the enable went in did not finish: the stability
+   bench at slow sat in dynamic gmin stepping for its operating point for
+   more than 13 minutes. The bench's nodesets start vbp at its live level
+   while every other node starts at 0 V, which now includes en_on, so the
+   new pull-up M10 held vbp at vdd against the nodeset. With en_on and enb
+   also set to their running levels the same deck converged after a short
+   gmin step. Every bench that takes an operating point of the bias now
+   sets both enable nets beside vbn and vbp.
+
 Mirror and M8 in the drawing
    The mirror quad follows the new M3 and M4 and is drawn as before, two
    halves of 48/10 um with 4 fingers each in the ABBA quad inside its own
