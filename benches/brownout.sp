@@ -19,9 +19,11 @@ Rin in_source vin 1k
 * The code comes from the trim search of this run's process and passives at 27 C
 * and 3.3 V, which benches/trimmed.py runs before it sets code and runs this deck.
 * The trim pins follow vdd, so they fall with it during the dip. en comes from its own
-* source and stays high, so the dip tests the start-up branch rather than the enable.
+* source, rises with the supply ramp and stays high through the dip, so the dip tests
+* the start-up branch rather than the enable. With en held high from t = 0 the typ
+* run stalled 3.9 us into the ramp on vref's antenna diode.
 .include benches/pins.spice
-.param en_rail=0 en_held={vdd}
+.param en_rail=0 en_held=0 en_step={vdd} en_at=0 en_edge={ramp} en_width=1 en_period=2
 
 Xdut vin vref vout trim3 trim2 trim1 trim0 en vdd vss venquad
 Cload vout vss 5p

@@ -401,11 +401,22 @@ Operating point lost in gmin stepping at slow
    The first CI run after the enable went in did not finish: the stability
    bench at slow sat in dynamic gmin stepping for its operating point for
    more than 13 minutes. The bench's nodesets start vbp at its live level
-   while every other node starts at 0 V, which now includes en_on, so the
-   new pull-up M10 held vbp at vdd against the nodeset. With en_on and enb
-   also set to their running levels the same deck converged after a short
-   gmin step. Every bench that takes an operating point of the bias now
-   sets both enable nets beside vbn and vbp.
+   while every other node starts at 0 V, which now includes en_on. We read
+   it as the new pull-up M10 holding vbp at vdd against the nodeset. With
+   en_on and enb also set to their running levels the same deck converged
+   after a short gmin step. Every bench that takes an operating point of the
+   bias now sets both enable nets beside vbn and vbp.
+
+Brown-out with en held from power-up
+   To test the start-up branch rather than the enable, the brownout bench
+   drives en from its own source. Held at vdd's final level from t = 0, en
+   sat at 3.3 V while vdd was still ramping, and in CI the typ run stopped
+   3.87 us into the ramp with "timestep too small" at vref's dantenna in
+   the extracted section_hiq (the same model trouble as in the dc bench at
+   105 C). en now rises with the supply ramp and stays at its own level
+   through the dip, where the bench reads it (3.3, 3.0 and 3.6 V), and the
+   bench ran at all three corners (362.3 to 376.9 us, ``signoff sim
+   signoff/venquad.toml brownout --corner typ,slow,fast --samples 0``).
 
 Mirror and M8 in the drawing
    The mirror quad follows the new M3 and M4 and is drawn as before, two
