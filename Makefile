@@ -15,7 +15,7 @@ JOBS := $(shell n=$$(nproc); [ "$$n" -lt 8 ] && echo "$$n" || echo 8)
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup all netlists sections check-sections fit gds rules test response model mismatch-budget offset-samples datasheet signoff crossings ci clean
+.PHONY: setup all netlists sections check-sections fit gds rules picture test response model mismatch-budget offset-samples datasheet signoff crossings ci clean
 
 all: netlists check-sections gds
 
@@ -59,6 +59,10 @@ rules: gds
 	$(KLAYOUT_PYTHON) layout/rules.py build/gds/section_hiq.gds || status=1; \
 	$(KLAYOUT_PYTHON) layout/antenna.py build/gds/section_hiq.gds section_hiq || status=1; \
 	exit $$status
+
+# the datasheet's picture of section_hiq (outside CI)
+picture: gds
+	$(KLAYOUT_PYTHON) layout/picture.py build/gds/section_hiq.gds doc/section_hiq_layout.png
 
 test: setup all rules
 	$(PYTHON) -m pytest -q tests

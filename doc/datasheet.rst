@@ -87,7 +87,7 @@ run's block simulations.
 .. figure:: section_hiq_layout.png
 
    Layout of section_hiq (section B and its op-amp), drawn by
-   layout/section_hiq.py.
+   layout/section_hiq.py and pictured by ``make picture``.
 
 Application notes
 -----------------
@@ -108,7 +108,7 @@ Reference and ADC connection
 Power-down
    With en low the bias core, its start-up pull-up and both op-amps are off,
    and the filter draws leakage only: 0.006 nA at typ, under 0.001 nA at
-   slow and 2.9 nA at fast, read 5 ms after the supply ramp (shutdown
+   slow and 2.95 nA at fast, read 5 ms after the supply ramp (shutdown
    bench). vout is then undriven and drifts to vin through the filter's
    resistors, to within a few millivolts (switch leakage holds the nodes 3
    to 5 mV above vin at fast with vin at vref - 0.8 V). When en rises, the
@@ -120,8 +120,9 @@ Power-down
    and vref + 0.33 V through the power-down, at the code of each corner's
    trim search). The ADC must not sample vout for the first 450 us after en
    rises. The inputs may stay driven while en is low. These figures come
-   from ``signoff sim signoff/venquad.toml shutdown wakeup`` at typ, slow
-   and fast with section_hiq extracted.
+   from the shutdown and wakeup benches at typ, slow and fast with
+   section_hiq extracted, in the same ``make signoff`` run as the table
+   above.
 
 Trim procedure
    Each part is trimmed once, at 27 C and 3.3 V. The edge falls by about
@@ -165,7 +166,7 @@ Long mismatch budget
    1.04 and 1.24 mV. R and C mismatch alone moves each section's f0 by 0.05
    to 0.09 % and its Q by 0.03 to 0.05 % (one sigma). The 40-sample
    transistor set at typ gave at most
-   0.548 dB of ripple and 1.02 mV of offset sigma. The full table is in the
+   0.560 dB of ripple and 1.27 mV of offset sigma. The full table is in the
    mismatch budget record (doc/mismatch_budget.rst).
 
 Known limits
