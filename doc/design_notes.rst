@@ -349,7 +349,10 @@ Offset sigma moved with the draw order
    old design read 1.39 mV (119 samples, sample 41 stalled at vref's diode
    14.2 us into the ramp) and the new one 1.54 mV (all 120 ran), about one
    standard error apart for sets of this size. The CI figure over 40 seeds
-   moves with it, well inside the 3 mV limit.
+   moves with it, to 1.265 mV, well inside the 3 mV limit. With section_hiq
+   extracted, ``make offset-samples`` gives 1.312 mV over 100 samples and
+   ``signoff sim signoff/venquad.toml dc --corner typ --samples 300 -j 5``
+   gives 1.233 mV over 300, and no sample stalled in either run.
 
 Other figures after the change
    At typ with section_hiq extracted (``signoff sim signoff/venquad.toml

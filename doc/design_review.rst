@@ -328,7 +328,8 @@ with that stage named.
        integration each stopped in other samples), and a bias check that
        fails when the transient stopped early or a measure is missing.
      - dc bench; ``make offset-samples`` ran all 100 samples, sigma
-       1.048 mV (doc/offset_samples.rst)
+       1.312 mV with the enable in place (1.048 mV before it,
+       doc/offset_samples.rst)
    * - R32
      - The op-amp mirror (L = 12 um) and the bias pull-up (100/0.3 um) lie
        outside the HV models' L range.
@@ -415,10 +416,13 @@ with that stage named.
      - a larger or other seed set blocks the offset row
      - Find what snaps at vref near 0.9 V of supply and run the dc bench
        through 300 samples outside CI.
-     - open: waits for the power-down stage, which changes the bias core's
-       start-up. With vref's dantenna the same bench also stalls at the three
-       crossings at 105 C (crossings record), while all 100 samples at typ
-       ran through
+     - partly: with the enable in place ``signoff sim signoff/venquad.toml dc
+       --corner typ --samples 300 -j 5`` ran all 300 samples (sigma
+       1.233 mV), while the same bench before the enable stalled in sample
+       41 of 120 at vref 14.2 us into the ramp. What snapped there was not
+       isolated. The bench still stalls at the three crossings at 105 C on
+       vref's dantenna (rerun after the enable, stopped by hand after
+       10 minutes; pending row crossings_dc_105c)
    * - R42
      - With en low every filter node drifts to vin with a slowest time
        constant near 490 us (585 us at slow); a bench that raises en after

@@ -15,13 +15,13 @@ outside CI. It is written by ``benches/dc_samples.py``, and a new run replaces i
    * - Samples with an offset
      - 100 of 100
    * - Offset sigma
-     - 1.048 mV
+     - 1.312 mV
    * - Offset mean
-     - 0.060 mV
+     - -0.072 mV
    * - Smallest and largest offset
-     - -2.384 and 2.502 mV
+     - -3.278 and 3.038 mV
    * - Offset sigma in signoff's own row
-     - 1.048 mV
+     - 1.312 mV
 
 Failed samples
 --------------
@@ -33,5 +33,5 @@ Run
 
 The figures come from ``signoff sim signoff/venquad.toml dc --corner typ --samples 100 -j 3 --out build/dc_samples``
 at typ (tt, 3.3 V, 27 C), with section_hiq extracted from its layout and the other blocks on their schematics.
-The bench is ``benches/dc.sp`` of commit fc2c2b7 in a tree at commit 9bcf813. Sample N is drawn with ``.option seed=N``, as in CI,
-and the run took 9 minutes on three cores.
+The bench is ``benches/dc.sp`` of commit b25379e in a tree at commit 02bb14c. Sample N is drawn with ``.option seed=N``, as in CI,
+and the run took 17 minutes on three cores.
