@@ -421,7 +421,7 @@ with that stage named.
        1.233 mV), while the same bench before the enable stalled in sample
        41 of 120 at vref 14.2 us into the ramp. What snapped there was not
        isolated. The bench still stalls at the three crossings at 105 C on
-       vref's dantenna (rerun after the enable, stopped by hand after
+       vref's dantenna (rerun after the enable and stopped after
        10 minutes; pending row crossings_dc_105c)
    * - R42
      - With en low every filter node drifts to vin with a slowest time

@@ -189,7 +189,7 @@ A single bench at one corner runs with
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf cells (opamp, bias, tgate_lowq and tgate_hiq drawn by hand, trimdrv typed out), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the script that types out trimdrv.sch |
+| `cells/` | xschem leaf cells (opamp, bias, tgate_lowq and tgate_hiq, and trimdrv typed out by a script), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the script that types out trimdrv.sch |
 | `layout/` | section_hiq drawn by `section_hiq.py` from its three parts, `rules.py`, our own LU.b, wide-metal and centroid check, and `antenna.py`, which runs the kit's antenna deck and counts its Ant.* items |
 | `design/` | section ordering, gain assignment, MFB synthesis and predistortion |
 | `model/` | the filter model (`venquad.py`) and the long mismatch budget (`budget.py`) |
