@@ -66,9 +66,9 @@ row, SIGNOFF PASS). signoff runs no antenna rules, so `make rules` runs the
 kit's antenna deck on it and reads no Ant.* item, with one dantenna on vref
 beside the input pair. Every row of `signoff/venquad.toml` simulates section B
 extracted and every other block on its schematic. The figures below come from
-`.ci/run` on a fresh clone of commit fc036a0 with an empty HOME, Debian's
+`.ci/run` on a fresh clone of commit 939ad00 with an empty HOME, Debian's
 python3 first on PATH and a copy of the locked limits beside it (158 tests,
-both configurations whole, 24 min 27 s on 8 cores). The schematic
+both configurations whole, 23 min 55 s on 8 cores). The schematic
 noise figure comes from `build/venv/bin/python3 design/noise_attempts.py`. Corners are typ
 (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
 105 C, passives bcs). Mismatch rows use 40 fixed seeds at typ. "Transistors"
