@@ -115,16 +115,26 @@ while k < 3
   end
   let wake[k] = 1e6*(back - rise)
 
-  * time outside vref +- 0.9 V, beyond the output's range
-  let outside = -1
-  meas tran outside when vout_ref=0.9 fall=last from=$&rise to=$&final_from
-  if outside < 0
-    meas tran outside when vout_ref=-0.9 rise=last from=$&rise to=$&final_from
+  * time outside vref +- 0.9 V, beyond the output's range; zero only when vout
+  * never left it, and the later of the exits from above and from below
+  let peak = -1
+  let above = -1
+  let below = -1
+  let vout_far = abs(vout_ref)
+  meas tran peak max vout_far from=$&rise to=$&final_from
+  meas tran above when vout_ref=0.9 fall=last from=$&rise to=$&final_from
+  meas tran below when vout_ref=-0.9 rise=last from=$&rise to=$&final_from
+  if peak < 0
+    echo "error: no vout swing read in the cycle from $&rise s"
+    quit 1
   end
-  if outside < 0
-    let swing[k] = 0
-  else
-    let swing[k] = 1e6*(outside - rise)
+  let swing[k] = 0
+  if peak > 0.9
+    if above < 0 & below < 0
+      echo "error: vout left vref +- 0.9 V and no return was found in the cycle from $&rise s"
+      quit 1
+    end
+    let swing[k] = 1e6*(max(above, below) - rise)
   end
   let k = k + 1
 end
