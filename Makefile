@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(HOST_PATH)
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-LEAVES := opamp bias trimdrv tgate_lowq tgate_hiq
+LEAVES := opamp bias control tgate_lowq tgate_hiq
 NETLISTS := $(LEAVES:%=build/cells/%.spice)
 # at most eight ngspice at once, the machine's memory budget for simulation
 JOBS := $(shell n=$$(nproc); [ "$$n" -lt 8 ] && echo "$$n" || echo 8)

@@ -9,8 +9,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.table import read_real  # noqa: E402
 from measure.timing import level, settling_time, step_gain_db  # noqa: E402
 
-STEP_AT = 600e-6
-END = 1.2e-3
+# the deck's step_at and stop
+STEP_AT = 2.0e-3
+END = 2.6e-3
 
 
 def main():

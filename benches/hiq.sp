@@ -13,8 +13,8 @@ Rin in_source in 100
 .include benches/pins.spice
 
 Xbias ib_a ib_b en_on enb vdd vss bias
-Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd vss trimdrv
-Xhiq in out vref ib_b enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss section_hiq
+Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd_sw vdd vss control
+Xhiq in out vref ib_b enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd_sw vdd vss section_hiq
 Cload out vss 5p
 Cwire_ib_a ib_a vss 100f
 Cwire_t3 t3 vss 200f

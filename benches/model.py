@@ -115,7 +115,7 @@ Vref ref 0 {half}
 * enable through the trim driver, as in the filter
 .param code=0
 .include {root}/benches/pins.spice
-Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd vss trimdrv
+Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd_sw vdd vss control
 Xbias ib_lowq ib_hiq en_on enb vdd vss bias
 .nodeset v(en_on)={vdd} v(enb)=0
 {amplifiers}

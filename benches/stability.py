@@ -39,20 +39,20 @@ Vin in_source 0 {half}
 Rref_a ref_source vref_a 100
 Rin_a in_source vin_a 1k
 Xbias_a ib_a1 ib_b1 en_ona enba vdd vss bias
-Xtrim_a trim3 trim2 trim1 trim0 en t3a t2a t1a t0a tb3a tb2a tb1a tb0a en_ona enba vdd vss trimdrv
-Xlowq_a vin_a mid_a drive_a vref_a ib_a1 enba t3a t2a t1a t0a tb3a tb2a tb1a tb0a vdd vss loop_lowq
+Xtrim_a trim3 trim2 trim1 trim0 en t3a t2a t1a t0a tb3a tb2a tb1a tb0a en_ona enba vdd_swa vdd vss control
+Xlowq_a vin_a mid_a drive_a vref_a ib_a1 enba t3a t2a t1a t0a tb3a tb2a tb1a tb0a vdd_swa vdd vss loop_lowq
 Vprobe_a mid_a drive_a dc 0 ac 1
 Iprobe_a 0 mid_a dc 0 ac 0
-Xhiq_a mid_a vout_a vref_a ib_b1 enba t3a t2a t1a t0a tb3a tb2a tb1a tb0a vdd vss section_hiq
+Xhiq_a mid_a vout_a vref_a ib_b1 enba t3a t2a t1a t0a tb3a tb2a tb1a tb0a vdd_swa vdd vss section_hiq
 Cload_a vout_a vss 5p
 
 * section B probed, fed by a real section A
 Rref_b ref_source vref_b 100
 Rin_b in_source vin_b 1k
 Xbias_b ib_a2 ib_b2 en_onb enbb vdd vss bias
-Xtrim_b trim3 trim2 trim1 trim0 en t3b t2b t1b t0b tb3b tb2b tb1b tb0b en_onb enbb vdd vss trimdrv
-Xlowq_b vin_b mid_b vref_b ib_a2 enbb t3b t2b t1b t0b tb3b tb2b tb1b tb0b vdd vss section_lowq
-Xhiq_b mid_b vout_b drive_b vref_b ib_b2 enbb t3b t2b t1b t0b tb3b tb2b tb1b tb0b vdd vss loop_hiq
+Xtrim_b trim3 trim2 trim1 trim0 en t3b t2b t1b t0b tb3b tb2b tb1b tb0b en_onb enbb vdd_swb vdd vss control
+Xlowq_b vin_b mid_b vref_b ib_a2 enbb t3b t2b t1b t0b tb3b tb2b tb1b tb0b vdd_swb vdd vss section_lowq
+Xhiq_b mid_b vout_b drive_b vref_b ib_b2 enbb t3b t2b t1b t0b tb3b tb2b tb1b tb0b vdd_swb vdd vss loop_hiq
 Vprobe_b vout_b drive_b dc 0 ac 1
 Iprobe_b 0 vout_b dc 0 ac 0
 Cload_b vout_b vss 5p

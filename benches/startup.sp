@@ -18,7 +18,7 @@ Vramp ramp_node 0 {ramp_us}
 .param code=0
 .include benches/pins.spice
 
-Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd vss trimdrv
+Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd_sw vdd vss control
 Xbias ib_a ib_b en_on enb vdd vss bias
 Xamp_a mid out_a out_a ib_a enb vdd_a vss opamp
 Xamp_b mid out_b out_b ib_b enb vdd_b vss opamp

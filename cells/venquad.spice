@@ -2,16 +2,18 @@
 .subckt venquad vin vref vout trim3 trim2 trim1 trim0 en vdd vss
 
 Xbias ib_a ib_b en_on enb vdd vss bias
-Xtrim trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd vss trimdrv
+Xctl trim3 trim2 trim1 trim0 en t3 t2 t1 t0 tb3 tb2 tb1 tb0 en_on enb vdd_sw vdd vss control
 
 * lowest pole-Q first, both inverting
-Xlowq vin mid vref ib_a enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss section_lowq
-Xhiq mid vout vref ib_b enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss section_hiq
+Xlowq vin mid vref ib_a enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd_sw vdd vss section_lowq
+Xhiq mid vout vref ib_b enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd_sw vdd vss section_hiq
 
 * estimated wire loads between blocks
 Cwire_mid mid vss 150f
-Cwire_ib_a ib_a vss 100f
-Cwire_ib_b ib_b vss 100f
+* the ib lines run beside vdd, not vss, so vdd ripple does not move their gate-source voltage
+Cwire_ib_a ib_a vdd 100f
+Cwire_ib_b ib_b vdd 100f
+Cwire_vdd_sw vdd_sw vss 300f
 Cwire_t3 t3 vss 200f
 Cwire_t2 t2 vss 200f
 Cwire_t1 t1 vss 200f

@@ -31,7 +31,7 @@ TOLERANCE = 0.002
 ITERATIONS = 6
 CODES = (6, 7)
 FIT_SWEEP = "dec 50 200 200k"
-LEAVES = ("opamp", "bias", "trimdrv", "tgate_lowq", "tgate_hiq")
+LEAVES = ("opamp", "bias", "control", "tgate_lowq", "tgate_hiq")
 MODELS = pathlib.Path("/opt/pdk") / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 DECK = """Venquad section fit at code {code}

@@ -196,7 +196,7 @@ def resistor_chain(lines, name, start, end, length_um, switch):
             lines.append(f"XR{name}_{label}_{index + 1} {node} {following} vss rppd {unit}")
             node = following
         if bit is not None:
-            lines.append(f"XS{name}_{bit} {piece_start} {node} t{bit} tb{bit} vdd vss {switch}")
+            lines.append(f"XS{name}_{bit} {piece_start} {node} t{bit} tb{bit} vdd_sw vss {switch}")
 
 
 def netlist(name, values):
@@ -211,7 +211,7 @@ def netlist(name, values):
         f"* f0 {section['f0_hz']:.1f} Hz, Q {section['q']:.4f}, DC gain {section['gain']:.4f}",
     ]
     lines += [
-        f".subckt {cell} in out vref ib enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd vss",
+        f".subckt {cell} in out vref ib enb t3 t2 t1 t0 tb3 tb2 tb1 tb0 vdd_sw vdd vss",
         "",
         "Xamp vref y out ib enb vdd vss opamp",
     ]

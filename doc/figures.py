@@ -17,6 +17,7 @@ import numpy as np  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.function_post import STEP_AT  # noqa: E402
 from measure.table import read_complex, read_real  # noqa: E402
 from model.venquad import Blocks, Filter, read_filter  # noqa: E402
 
@@ -128,8 +129,8 @@ def plot_step(runs, source):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner, folder in runs.items():
         time, data = read_real(folder / "step.txt", ["vin", "vout"])
-        keep = (time > 0.55e-3) & (time < 1.0e-3)
-        axis.plot(1e6 * (time[keep] - 0.6e-3), data["vout"][keep], color=COLOURS[corner], label=corner)
+        keep = (time > STEP_AT - 50e-6) & (time < STEP_AT + 400e-6)
+        axis.plot(1e6 * (time[keep] - STEP_AT), data["vout"][keep], color=COLOURS[corner], label=corner)
     axis.set(xlabel="Time from the input step (us)", ylabel="vout - vref (V)", title=f"Step response ({source})")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=7)

@@ -11,7 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 PDK = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 SYMBOLS = PDK.parent / "xschem" / "sg13g2_pr"
-KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "cap_cmim"}
+KIT_DEVICES = {"sg13_hv_nmos", "sg13_hv_pmos", "rppd", "rhigh", "cap_cmim"}
 sys.path.insert(0, str(ROOT / "cells" / "generate"))
 
 
@@ -22,7 +22,7 @@ def load(path):
     return module
 
 
-@pytest.mark.parametrize("name", ["trimdrv"])
+@pytest.mark.parametrize("name", ["control"])
 def test_generated_schematics_are_up_to_date(name):
     module = load(ROOT / "cells" / "generate" / f"{name}_sch.py")
     assert (ROOT / "cells" / f"{name}.sch").read_text() == module.text
@@ -68,7 +68,7 @@ def instances(path):
             yield line.split()
 
 
-@pytest.mark.parametrize("name", ["opamp", "bias", "trimdrv", "tgate_lowq", "tgate_hiq"])
+@pytest.mark.parametrize("name", ["opamp", "bias", "control", "tgate_lowq", "tgate_hiq"])
 def test_leaf_cells_hold_only_kit_devices(name):
     netlist = ROOT / "build" / "cells" / f"{name}.spice"
     if not netlist.exists():
@@ -90,7 +90,7 @@ def test_sections_wire_trim_bits_in_order():
     for name in ("section_lowq", "section_hiq"):
         text = (ROOT / "cells" / f"{name}.spice").read_text()
         for bit in range(4):
-            switches = re.findall(rf"^XS\w+_{bit} \S+ \S+ (\S+) (\S+) vdd vss tgate_\w+$", text, re.M)
+            switches = re.findall(rf"^XS\w+_{bit} \S+ \S+ (\S+) (\S+) vdd_sw vss tgate_\w+$", text, re.M)
             assert len(switches) == 3
             assert all(pair == (f"t{bit}", f"tb{bit}") for pair in switches)
 
@@ -116,7 +116,7 @@ def chain(text, name):
     items = []
     for line in text.splitlines():
         unit = re.match(rf"^XR{name}_\S+ (\S+) (\S+) vss rppd ", line)
-        switch = re.match(rf"^XS{name}_(\d) (\S+) (\S+) t\d tb\d vdd vss tgate_\w+$", line)
+        switch = re.match(rf"^XS{name}_(\d) (\S+) (\S+) t\d tb\d vdd_sw vss tgate_\w+$", line)
         if unit:
             items.append(("r", unit.group(1), unit.group(2)))
         elif switch:

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-LEAVES = ["opamp", "bias", "trimdrv", "tgate_lowq", "tgate_hiq"]
+LEAVES = ["opamp", "bias", "control", "tgate_lowq", "tgate_hiq"]
 WRITTEN = [ROOT / "cells" / f"{name}.spice" for name in ("section_lowq", "section_hiq", "venquad")]
 EXTRACTED_RUN = ROOT / "build" / "device_range"
 
