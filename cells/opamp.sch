@@ -105,8 +105,8 @@ N 820 260 850 260 {lab=vss}
 C {devices/lab_pin.sym} 850 260 2 0 {name=l10 sig_type=std_logic lab=vss}
 T {ib to vdd, about 2 pF: holds MT's and M7's gate-source voltage at megahertz} 40 -800 0 0 0.2 0.2 {}
 T {ripple on vdd, where the ib line's own capacitance to vss would move it} 40 -784 0 0 0.2 0.2 {}
-T {MOS capacitor, gate on ib, inverted by the ib diode's 0.9 to 1.2 V} 40 -768 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -680 0 0 {name=M9 l=10u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {MOS capacitor, 480 um2 of gate, 2.0 pF at typ, inverted by the ib diode's 0.9 to 1.2 V} 40 -768 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -680 0 0 {name=M9 l=10u w=48u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 180 -680 150 -680 {lab=ib}
 C {devices/lab_pin.sym} 150 -680 0 0 {name=l11 sig_type=std_logic lab=ib}
 N 220 -710 220 -740 {lab=vdd}

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 80 0 0 {name=l2 lab=b}
 C {devices/lab_pin.sym} 60 0 2 0 {name=l3 lab=vss}
 C {devices/lab_pin.sym} -60 0 0 0 {name=l4 lab=tb}
 T {p side, high node voltages; n-well on vdd_sw, the filtered supply, so vdd ripple stays off x} 240 -160 0 0 0.2 0.2 {}
-T {off leakage to vdd is mostly p side GIDL, about 6 pA per um at ff, 105 C, node 0.7 V} 0 140 0 0 0.2 0.2 {}
+T {off leakage to vdd_sw is mostly p side GIDL, about 6 pA per um at ff, 105 C, node 0.7 V} 0 140 0 0 0.2 0.2 {}
 T {a thirty-second of the first switch, because C1A is small and every fF of switch at x moves Q of A} 0 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 260 0 0 0 {name=M2 l=0.40u w=7.88u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 280 -30 280 -80 {lab=a}
