@@ -18,6 +18,7 @@ PAIR = dict(w=240, l=0.85, ng=24)
 MIRROR = dict(w=48, l=10, ng=4)
 SECOND = dict(w=32, l=1, ng=4)
 HOLD = dict(w=1, l=0.45, ng=1)
+IB_CAP = dict(w=48, l=10, ng=4)
 UNIT_L, UNIT_W = 2, 4
 SOURCES = {"MB": 1, "MT": 7, "M7": 14}
 RZ = dict(w=1, l=14)
@@ -206,12 +207,15 @@ def draw(layout, values):
     # risers between the quads and the right-hand block
     x_inn = 1.0
     x_riser = {net: pair_ring[2] + 1.6 + RISER * k for k, net in enumerate(("inp", "d1", "d2", "tail"))}
+    # ib rises between enb and vdd, away from vss, because its capacitance to
+    # vss would let vdd's ripple through to MT's and M7's gates
     x_vss = x_riser["tail"] + 2.0
-    x_ib = x_vss + 3.0
-    x_enb = x_ib + 3.0
+    x_enb = x_vss + 2.5
+    x_ib = x_enb + 2.5
+    x_vdd = x_ib + 2.5
 
     # MB, MT and M7 in one row of a vdd well
-    right = x_enb + 2.0
+    right = x_vdd + 0.5
     row_y = pair_ring[3] - 13.0
     sources, x = {}, right
     for name, fingers in SOURCES.items():
@@ -226,8 +230,14 @@ def draw(layout, values):
         sources[name].gate(row_y - 0.45)
     ntap_y = levels["vdd"] + 0.9
     drawing.place(pcell(layout, "ntap1", w=f"{row_right - right + 1.0:.3f}u", l=f"{TIE}u"), right - 0.5, ntap_y)
-    x_vdd = row_right + 1.5
-    source_well = (right - 1.3, row_y - 1.3, row_right + 1.3, ntap_y + TIE + 0.7)
+
+    # M9 over MB in the same well, its gate line just above the tie
+    m9_y = ntap_y + TIE + 1.0
+    m9 = Transistor(drawing, "pmosHV", IB_CAP["w"], IB_CAP["l"], IB_CAP["ng"], right, m9_y)
+    m9_vdd = m9.top + 0.6
+    m9.connect(m9_vdd, m9_vdd)
+    m9.gate(m9_y - 0.45)
+    source_well = (right - 1.3, row_y - 1.3, row_right + 1.3, m9.top + 1.3)
     drawing.box(NWELL, *source_well)
     drawing.box(THICK_OXIDE, *source_well)
 
@@ -343,10 +353,11 @@ def draw(layout, values):
     drawing.hline(METAL2, x_riser["d2"], m8.strip(1), m8_levels["d2"])
     drawing.via2(x_riser["d2"], m8_levels["d2"])
 
-    # ib to the gates and MB's drain
+    # ib to the gates, MB's drain and M9
     drawing.hline(METAL2, x_ib, row_right, row_y - 0.45)
     drawing.hline(METAL2, x_ib, sources["MB"].x + sources["MB"].width, levels["ib"])
-    for level in (row_y - 0.45, levels["ib"]):
+    drawing.hline(METAL2, x_ib, m9.x + 0.34 + (IB_CAP["ng"] - 1) * m9.pitch + IB_CAP["l"] / 2, m9_y - 0.45)
+    for level in (row_y - 0.45, levels["ib"], m9_y - 0.45):
         drawing.via2(x_ib, level)
     drawing.vline(METAL3, x_ib, row_y - 0.45, top - TERMINAL)
     terminal("ib", x_ib)
@@ -357,10 +368,12 @@ def draw(layout, values):
     drawing.vline(METAL3, x_enb, m8_y - 0.45, top - TERMINAL)
     terminal("enb", x_enb)
 
-    # vdd to the sources and the well tie
-    drawing.hline(METAL2, right, x_vdd, levels["vdd"])
-    drawing.via2(x_vdd, levels["vdd"])
-    drawing.hline(METAL1, row_right, x_vdd, ntap_y + TIE / 2, width=0.6)
+    # vdd to the sources, M9 and the well tie
+    drawing.hline(METAL2, x_vdd, row_right, levels["vdd"])
+    drawing.hline(METAL2, x_vdd, m9.x + m9.width, m9_vdd)
+    for level in (levels["vdd"], m9_vdd):
+        drawing.via2(x_vdd, level)
+    drawing.hline(METAL1, x_vdd, right, ntap_y + TIE / 2, width=0.6)
     metal1_to_metal3(drawing, x_vdd, ntap_y + TIE / 2)
     drawing.vline(METAL3, x_vdd, levels["vdd"], top - TERMINAL)
     terminal("vdd", x_vdd)

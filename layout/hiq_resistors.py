@@ -42,7 +42,7 @@ COLUMN_GAP = 1.2
 TERMINAL = 2.0
 
 # tgate_hiq's devices: model, gate net and bulk net as the layout wires them
-SWITCH_DEVICES = {"nmos": ("sg13_hv_nmos", "tb", "vss"), "pmos": ("sg13_hv_pmos", "t", "vdd")}
+SWITCH_DEVICES = {"nmos": ("sg13_hv_nmos", "tb", "vss"), "pmos": ("sg13_hv_pmos", "t", "vdd_sw")}
 SCALE = {"u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
 
 Switch = namedtuple("Switch", "cell width nmos_height pmos_height tb_x t_x a_x b_x")
@@ -383,10 +383,13 @@ def draw(layout, values):
         drawing.via2(x, level)
         drawing.vline(METAL3, x, level, top - TERMINAL, LINE)
         terminal(net, x)
-    vdd_x = first_column + column_pitch * len(controls) + control_x
-    drawing.stack(vdd_x, ntap_bottom + 0.5)
-    drawing.vline(METAL3, vdd_x, ntap_bottom + 0.5, top - TERMINAL, LINE)
-    terminal("vdd", vdd_x)
+
+    # The switches' well goes to vdd_sw and never to vdd, because the wells'
+    # junctions would carry vdd's ripple onto the resistor nodes.
+    well_x = first_column + column_pitch * len(controls) + control_x
+    drawing.stack(well_x, ntap_bottom + 0.5)
+    drawing.vline(METAL3, well_x, ntap_bottom + 0.5, top - TERMINAL, LINE)
+    terminal("vdd_sw", well_x)
 
     # channel: one track a net, drops on Metal3
     for net, points in drops.items():

@@ -28,15 +28,16 @@ PINS = {METAL3: ((30, 2), (30, 25)), METAL4: ((50, 2), (50, 25))}
 GAP = 10.0
 
 # Channel tracks, lowest first. y runs lowest, so only the drops of quiet nets
-# (vref, vss, vdd) and out cross it; a crossing with out only adds to C2B.
-TRACKS = [("y", 2.0), ("out", 2.0), ("x", 2.0), ("vref", 2.0), ("vss", 4.0), ("vdd", 4.0)]
+# (vref, vss) and out cross it; a crossing with out only adds to C2B. vdd has
+# no track, because only the op-amp uses it.
+TRACKS = [("y", 2.0), ("out", 2.0), ("x", 2.0), ("vref", 2.0), ("vss", 4.0)]
 SPACE = 2.0
 
 # the op-amp's own pin names on the section's nets
 OPAMP_NETS = {"inp": "vref", "inn": "y"}
 
 # section ports labelled on their own terminal, the rest on their track
-PORTS = ["in", "out", "vref", "ib", "enb", "t3", "t2", "t1", "t0", "tb3", "tb2", "tb1", "tb0", "vdd", "vss"]
+PORTS = ["in", "out", "vref", "ib", "enb", "t3", "t2", "t1", "t0", "tb3", "tb2", "tb1", "tb0", "vdd_sw", "vdd", "vss"]
 
 
 def dbox(layout, box):
