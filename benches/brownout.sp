@@ -2,7 +2,7 @@ Venquad brown-out: vdd at 0 V for 10 us with vin and vref held, and the recovery
 .include cells/venquad.spice
 
 .param ramp=10u edge=1u dip=10u
-.param drop_at=600u stop=1400u
+.param drop_at=2m stop=2.8m
 .csparam drop_at={drop_at}
 .csparam back_at={drop_at+edge+dip+edge}
 .csparam stop_at={stop}
@@ -15,6 +15,9 @@ Vref ref_source 0 pwl(0 0 {ramp} {vdd/2})
 Rref ref_source vref 100
 Vin in_source 0 pwl(0 0 {ramp} {vdd/2})
 Rin in_source vin 1k
+
+* The dip comes after vdd_sw has settled, more than seven of its time constants after
+* the ramp at every corner (259 us at slow), as a brown-out in service does.
 
 * The code comes from the trim search of this run's process and passives at 27 C
 * and 3.3 V, which benches/trimmed.py runs before it sets code and runs this deck.
@@ -31,7 +34,7 @@ Cload vout vss 5p
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save vout vdd en xdut.ib_a xdut.ib_b trim3 trim2 trim1 trim0
+save vout vdd vref en xdut.ib_a xdut.ib_b xdut.vdd_sw trim3 trim2 trim1 trim0
 tran 0.5u $&stop_at 0 1u
 
 let last = length(time) - 1
@@ -97,7 +100,34 @@ if en_in_dip < 0.9*v(vdd)[last]
   quit 1
 end
 
+
+* vdd_sw settled before the dip and held up through it, while the trim pins fell
+let sw_early = 10
+let sw_before = -10
+let drop_early = drop_at - 100u
+meas tran sw_early find v(xdut.vdd_sw) at=$&drop_early
+meas tran sw_before find v(xdut.vdd_sw) at=$&drop_at
+let sw_move_mv = 1e3*abs(sw_before - sw_early)
+if sw_move_mv > 1
+  echo "error: vdd_sw is still settling at the dip (it moved $&sw_move_mv mV in 100 us)"
+  quit 1
+end
+let sw_in_dip = -1
+let trim_in_dip = 10
+let pins_t = max(max(v(trim0), v(trim1)), max(v(trim2), v(trim3)))
+meas tran sw_in_dip find v(xdut.vdd_sw) at=$&dip_mid
+meas tran trim_in_dip find pins_t at=$&dip_mid
+* While a trim pin passes mid-rail its input inverter conducts from vdd_sw to vss, which
+* takes about 0.5 V off vdd_sw at slow; the switches' n-wells must still stay above the
+* highest filter node, vref + 0.8 V.
+let vref_before = -1
+meas tran vref_before find v(vref) at=$&drop_at
+if sw_in_dip < vref_before + 0.8 | trim_in_dip > 0.1
+  echo "error: vdd_sw did not hold or the trim pins did not fall in the dip (vdd_sw $&sw_in_dip V, pins $&trim_in_dip V)"
+  quit 1
+end
+
 let brownout_recovery_us = 1e6*(back - back_at)
-print brownout_recovery_us en_in_dip
+print brownout_recovery_us en_in_dip sw_in_dip
 .endc
 .end

@@ -23,11 +23,12 @@ C {devices/iopin.sym} -400 150 0 0 {name=p16 lab=vdd_sw}
 C {devices/iopin.sym} -400 180 0 0 {name=p17 lab=vdd}
 C {devices/iopin.sym} -400 210 0 0 {name=p18 lab=vss}
 T {input stage, gate load only on the pin} 0 -380 0 0 0.2 0.2 {}
+T {both stages starved, because while vdd falls a high pin passes mid-rail and each pair in turn conducts from vdd_sw} 0 -410 0 0 0.2 0.2 {}
 T {output stage, six tgates on t, about 3 pF} 300 -380 0 0 0.2 0.2 {}
 T {trim pairs run from vdd_sw: their outputs drive the switch gates at x, so vdd ripple must not reach them} 0 -350 0 0 0.2 0.2 {}
 T {bit 3} -200 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=M1 l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=M2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -100 0 0 {name=M1 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=M2 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 120 -70 120 70 {lab=tb3}
 N 120 0 160 0 {lab=tb3}
 C {devices/lab_pin.sym} 160 0 2 0 {name=l1 lab=tb3}
@@ -44,8 +45,8 @@ N 120 130 120 160 {lab=vss}
 C {devices/lab_pin.sym} 120 160 1 0 {name=l5 lab=vss}
 N 120 100 150 100 {lab=vss}
 C {devices/lab_pin.sym} 150 100 2 0 {name=l6 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M3 l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -100 0 0 {name=M3 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 100 0 0 {name=M4 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 -70 420 70 {lab=t3}
 N 420 0 460 0 {lab=t3}
 C {devices/lab_pin.sym} 460 0 2 0 {name=l7 lab=t3}
@@ -63,8 +64,8 @@ C {devices/lab_pin.sym} 420 160 1 0 {name=l11 lab=vss}
 N 420 100 450 100 {lab=vss}
 C {devices/lab_pin.sym} 450 100 2 0 {name=l12 lab=vss}
 T {bit 2} -200 430 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 350 0 0 {name=M5 l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 550 0 0 {name=M6 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 350 0 0 {name=M5 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 550 0 0 {name=M6 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 120 380 120 520 {lab=tb2}
 N 120 450 160 450 {lab=tb2}
 C {devices/lab_pin.sym} 160 450 2 0 {name=l13 lab=tb2}
@@ -81,8 +82,8 @@ N 120 580 120 610 {lab=vss}
 C {devices/lab_pin.sym} 120 610 1 0 {name=l17 lab=vss}
 N 120 550 150 550 {lab=vss}
 C {devices/lab_pin.sym} 150 550 2 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 350 0 0 {name=M7 l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 550 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 350 0 0 {name=M7 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 550 0 0 {name=M8 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 380 420 520 {lab=t2}
 N 420 450 460 450 {lab=t2}
 C {devices/lab_pin.sym} 460 450 2 0 {name=l19 lab=t2}
@@ -100,8 +101,8 @@ C {devices/lab_pin.sym} 420 610 1 0 {name=l23 lab=vss}
 N 420 550 450 550 {lab=vss}
 C {devices/lab_pin.sym} 450 550 2 0 {name=l24 lab=vss}
 T {bit 1} -200 880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 800 0 0 {name=M9 l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1000 0 0 {name=M10 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 800 0 0 {name=M9 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1000 0 0 {name=M10 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 120 830 120 970 {lab=tb1}
 N 120 900 160 900 {lab=tb1}
 C {devices/lab_pin.sym} 160 900 2 0 {name=l25 lab=tb1}
@@ -118,8 +119,8 @@ N 120 1030 120 1060 {lab=vss}
 C {devices/lab_pin.sym} 120 1060 1 0 {name=l29 lab=vss}
 N 120 1000 150 1000 {lab=vss}
 C {devices/lab_pin.sym} 150 1000 2 0 {name=l30 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=M11 l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1000 0 0 {name=M12 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 800 0 0 {name=M11 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1000 0 0 {name=M12 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 830 420 970 {lab=t1}
 N 420 900 460 900 {lab=t1}
 C {devices/lab_pin.sym} 460 900 2 0 {name=l31 lab=t1}
@@ -137,8 +138,8 @@ C {devices/lab_pin.sym} 420 1060 1 0 {name=l35 lab=vss}
 N 420 1000 450 1000 {lab=vss}
 C {devices/lab_pin.sym} 450 1000 2 0 {name=l36 lab=vss}
 T {bit 0} -200 1330 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1250 0 0 {name=M13 l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 1450 0 0 {name=M14 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1250 0 0 {name=M13 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 1450 0 0 {name=M14 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 120 1280 120 1420 {lab=tb0}
 N 120 1350 160 1350 {lab=tb0}
 C {devices/lab_pin.sym} 160 1350 2 0 {name=l37 lab=tb0}
@@ -155,8 +156,8 @@ N 120 1480 120 1510 {lab=vss}
 C {devices/lab_pin.sym} 120 1510 1 0 {name=l41 lab=vss}
 N 120 1450 150 1450 {lab=vss}
 C {devices/lab_pin.sym} 150 1450 2 0 {name=l42 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 1250 0 0 {name=M15 l=0.40u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1450 0 0 {name=M16 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 1250 0 0 {name=M15 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 1450 0 0 {name=M16 l=10u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 420 1280 420 1420 {lab=t0}
 N 420 1350 460 1350 {lab=t0}
 C {devices/lab_pin.sym} 460 1350 2 0 {name=l43 lab=t0}

@@ -14,12 +14,12 @@ def label(x, y, lab, rot=0):
     count["l"] += 1
     lines.append(f"C {{devices/lab_pin.sym}} {x} {y} {rot} 0 {{name=l{count['l']} lab={lab}}}")
 
-def inverter(x, y, inp, out, wn, wp, supply="vdd"):
+def inverter(x, y, inp, out, wn, wp, supply="vdd", ln="0.45u", lp="0.40u"):
     # pmos at (x, y-100), nmos at (x, y+100)
     count["M"] += 1
-    lines.append(f"C {{sg13g2_pr/sg13_hv_pmos.sym}} {x} {y - 100} 0 0 {{name=M{count['M']} l=0.40u w={wp} ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}}")
+    lines.append(f"C {{sg13g2_pr/sg13_hv_pmos.sym}} {x} {y - 100} 0 0 {{name=M{count['M']} l={lp} w={wp} ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}}")
     count["M"] += 1
-    lines.append(f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y + 100} 0 0 {{name=M{count['M']} l=0.45u w={wn} ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}}")
+    lines.append(f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y + 100} 0 0 {{name=M{count['M']} l={ln} w={wn} ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}}")
     lines.append(f"N {x + 20} {y - 70} {x + 20} {y + 70} {{lab={out}}}")
     lines.append(f"N {x + 20} {y} {x + 60} {y} {{lab={out}}}")
     label(x + 60, y, out, 2)
@@ -38,13 +38,14 @@ def inverter(x, y, inp, out, wn, wp, supply="vdd"):
     label(x + 50, y + 100, "vss", 2)
 
 lines.append("T {input stage, gate load only on the pin} 0 -380 0 0 0.2 0.2 {}")
+lines.append("T {both stages starved, because while vdd falls a high pin passes mid-rail and each pair in turn conducts from vdd_sw} 0 -410 0 0 0.2 0.2 {}")
 lines.append("T {output stage, six tgates on t, about 3 pF} 300 -380 0 0 0.2 0.2 {}")
 lines.append("T {trim pairs run from vdd_sw: their outputs drive the switch gates at x, so vdd ripple must not reach them} 0 -350 0 0 0.2 0.2 {}")
 for row, k in enumerate((3, 2, 1, 0)):
     y = row * 450
     lines.append(f"T {{bit {k}}} -200 {y - 20} 0 0 0.3 0.3 {{}}")
-    inverter(100, y, f"trim{k}", f"tb{k}", "1u", "2u", "vdd_sw")
-    inverter(400, y, f"tb{k}", f"t{k}", "1u", "2u", "vdd_sw")
+    inverter(100, y, f"trim{k}", f"tb{k}", "0.5u", "1u", "vdd_sw", "10u", "10u")
+    inverter(400, y, f"tb{k}", f"t{k}", "0.5u", "1u", "vdd_sw", "10u", "10u")
 
 lines.append("T {enable, enb for the op-amps and bias, en_on for the bias pull-ups} -200 1780 0 0 0.3 0.3 {}")
 lines.append("T {on vdd, not vdd_sw, so the bias follows en at once, also through a brown-out} -200 1750 0 0 0.2 0.2 {}")
