@@ -48,6 +48,12 @@ BASE_UNITS = 23
 SEGMENT_UNITS = (1, 2, 4, 8)
 CODE_CENTRE = 6.5
 
+# Segment unit over the resistor's unit, with the base units shortened to keep R at the
+# centre code. Section A's Q falls by 0.36 to 0.41 % from code 1 to 14 on transistors,
+# while a single-pole op-amp model moves it by only 0.03 %, so steps that are longer
+# in R1 and R2 and shorter in R3 turn Q up with the code at the same f0 and gain.
+SEGMENT_SCALE = {"lowq": {"r1": 1.03, "r2": 1.03, "r3": 0.97}}
+
 # switch cell of each section, sized for its resistors
 SWITCHES = {"lowq": "tgate_lowq", "hiq": "tgate_hiq"}
 
@@ -141,8 +147,15 @@ def design():
         drawn = {"r1": r1 - (SOURCE_OHM if not result["order"] else 0.0), "r2": r2, "r3": r3}
         units = {}
         for name, value in drawn.items():
-            length = unit_length_um(value / (BASE_UNITS + CODE_CENTRE))
+            unit = value / (BASE_UNITS + CODE_CENTRE)
+            length = unit_length_um(unit)
             units[name] = {"length_um": length, "width_um": RPPD_WIDTH_UM, "unit_ohm": unit_ohm(length)}
+            scale = SEGMENT_SCALE.get(section.name, {}).get(name)
+            if scale is not None:
+                base = unit * (BASE_UNITS + CODE_CENTRE * (1 - scale)) / BASE_UNITS
+                units[name].update(length_um=unit_length_um(base), unit_ohm=unit_ohm(unit_length_um(base)),
+                                   segment_length_um=unit_length_um(unit * scale),
+                                   segment_ohm=unit_ohm(unit_length_um(unit * scale)))
         result["order"].append(section.name)
         result["sections"][section.name] = {
             "polynomial": POLYNOMIALS[section.name],
@@ -166,12 +179,13 @@ def design():
     return result
 
 
-def resistor_chain(lines, name, start, end, length_um, switch):
+def resistor_chain(lines, name, start, end, length_um, switch, segment_um=None):
     """Base units, then segments of 8, 4, 2 and 1 units, the smallest at x.
 
     R1 and R2 run towards x and R3 away from it, so R3 is written from x.
     """
-    unit = f"w={RPPD_WIDTH_UM:g}e-6 l={length_um:.2f}e-6 b=0"
+    base = f"w={RPPD_WIDTH_UM:g}e-6 l={length_um:.2f}e-6 b=0"
+    segment = f"w={RPPD_WIDTH_UM:g}e-6 l={(segment_um or length_um):.2f}e-6 b=0"
     from_x = start == "x"
     count = 0
 
@@ -193,7 +207,7 @@ def resistor_chain(lines, name, start, end, length_um, switch):
         for index in range(size):
             remaining -= 1
             following = end if remaining == 0 else next_node()
-            lines.append(f"XR{name}_{label}_{index + 1} {node} {following} vss rppd {unit}")
+            lines.append(f"XR{name}_{label}_{index + 1} {node} {following} vss rppd {segment if bit is not None else base}")
             node = following
         if bit is not None:
             lines.append(f"XS{name}_{bit} {piece_start} {node} t{bit} tb{bit} vdd_sw vss {switch}")
@@ -220,11 +234,11 @@ def netlist(name, values):
         lines.append(f"XDvref vss vref dantenna w={side:g}e-6 l={side:g}e-6")
     lines.append("")
     switch = section["switch"]
-    resistor_chain(lines, "r1", "in", "x", units["r1"]["length_um"], switch)
+    resistor_chain(lines, "r1", "in", "x", units["r1"]["length_um"], switch, units["r1"].get("segment_length_um"))
     lines.append("")
-    resistor_chain(lines, "r2", "out", "x", units["r2"]["length_um"], switch)
+    resistor_chain(lines, "r2", "out", "x", units["r2"]["length_um"], switch, units["r2"].get("segment_length_um"))
     lines.append("")
-    resistor_chain(lines, "r3", "x", "y", units["r3"]["length_um"], switch)
+    resistor_chain(lines, "r3", "x", "y", units["r3"]["length_um"], switch, units["r3"].get("segment_length_um"))
     lines.append("")
     lines.append(f"* c1: {section['c1_units']} units from x to vref")
     for index in range(section["c1_units"]):

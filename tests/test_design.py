@@ -186,8 +186,17 @@ def test_generated_units_give_the_design_values():
         section = values["sections"][name]
         for resistor, unit in section["units"].items():
             wanted = section["predistorted_ohm"][resistor] - (1e3 if (name, resistor) == ("lowq", "r1") else 0)
-            units = values["trim"]["base_units"] + values["trim"]["code_centre"]
-            assert unit["unit_ohm"] * units == pytest.approx(wanted, rel=2e-3)
+            base, centre = values["trim"]["base_units"], values["trim"]["code_centre"]
+            ohm = unit["unit_ohm"] * base + unit.get("segment_ohm", unit["unit_ohm"]) * centre
+            assert ohm == pytest.approx(wanted, rel=2e-3)
+
+
+def test_segment_scale_keeps_each_trim_step_near_its_share():
+    values = json.loads((ROOT / "design" / "sections.json").read_text())
+    for section in values["sections"].values():
+        for unit in section["units"].values():
+            step = unit.get("segment_ohm", unit["unit_ohm"]) / unit["unit_ohm"]
+            assert 0.9 < step < 1.1
 
 
 def test_mim_total_is_counted_and_held_to_its_budget():
