@@ -45,8 +45,10 @@ if live_a < 50e-6 | live_b < 50e-6
   quit 1
 end
 
-* supply start
-tran 0.2u $&op1.t_end
+* supply start; at slow the 1 us ramp stalled 0.41 us in on a timestep too small at
+* mid without a step bound of a twentieth of the ramp
+let step_bound = v(ramp_node)*1e-6/20
+tran 0.2u $&op1.t_end 0 $&op1.step_bound
 let ia = -i(Vdd_a)
 let ib = -i(Vdd_b)
 let ia_20 = -1

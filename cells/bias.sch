@@ -10,6 +10,7 @@ T {rppd sets I = 1/(2 beta1 R^2)} 230 60 0 0 0.2 0.2 {}
 T {start-up} 440 -380 0 0 0.2 0.2 {}
 T {kick pulls vbp low while the core is off} 580 180 0 0 0.2 0.2 {}
 T {output sinks, 5 uA each} 820 -320 0 0 0.2 0.2 {}
+T {core and sinks at 10 um: their output conductance carries vdd ripple onto ib} 820 -304 0 0 0.2 0.2 {}
 N -100 -400 20 -400 {lab=vdd}
 N 20 -400 200 -400 {lab=vdd}
 N 200 -400 480 -400 {lab=vdd}
@@ -61,13 +62,13 @@ C {devices/ipin.sym} -100 -500 0 0 {name=p5 lab=en}
 C {devices/ipin.sym} -100 -470 0 0 {name=p6 lab=enb}
 C {devices/iopin.sym} -100 -400 0 1 {name=p3 lab=vdd}
 C {devices/iopin.sym} -100 160 0 1 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 40 -300 0 1 {name=M3 l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 180 -300 0 0 {name=M4 l=4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 40 -100 0 1 {name=M1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 180 -100 0 0 {name=M2 l=4u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 40 -300 0 1 {name=M3 l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 180 -300 0 0 {name=M4 l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 40 -100 0 1 {name=M1 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 180 -100 0 0 {name=M2 l=10u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=R1 w=1e-6 l=112e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 860 -100 0 1 {name=M5 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=M6 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 860 -100 0 1 {name=M5 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 -100 0 0 {name=M6 l=10u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 460 -100 0 0 {name=M8 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 -100 0 0 {name=M9 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_wire.sym} 160 -240 0 0 {name=l1 sig_type=std_logic lab=vbp}
