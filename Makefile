@@ -86,11 +86,11 @@ offset-samples: setup all
 # curves at the three corners and noise against temperature, then the plots and the
 # characteristics table from them and from the last make signoff (outside CI); it stops unless
 # each signoff run ended in SIGNOFF PASS or SIGNOFF OPEN
-# signoff sim exits 1 on any missed row, and trim_q_move is still missed at fast, so its status is
+# signoff sim exits 1 on any missed row, and the noise row stays missed, so its status is
 # ignored here; doc/figures.py fails on any run that left no data
 datasheet: setup all
 	$(PYTHON) doc/figures.py --verdicts
-	-signoff sim signoff/venquad.toml model response function --samples 0 -j $(JOBS) --out build/datasheet/corners
+	-signoff sim signoff/venquad.toml model response function psrr --samples 0 -j $(JOBS) --out build/datasheet/corners
 	-signoff sim signoff/venquad.toml model --corner typ --at temp=-40,27,105 -j 3 --out build/datasheet/temperature
 	$(PYTHON) doc/figures.py
 

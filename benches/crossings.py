@@ -17,8 +17,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
 CORNERS = ["fast_low_supply", "slow_hot", "slow_fast_passives", "fast_slow_passives", "fast_cold"]
 
-# bias, op-amp, whole filter idle, response with trim, both loops, recovery with trim
-BENCHES = ["startup", "opamp_ac", "dc", "response", "stability", "overload", "brownout"]
+# bias, op-amp, whole filter idle, response with trim, both loops, recovery with trim, supply rejection
+BENCHES = ["startup", "opamp_ac", "dc", "response", "stability", "overload", "brownout", "psrr"]
 
 
 def run(corner, bench, folder):

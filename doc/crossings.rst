@@ -103,6 +103,50 @@ stalls the dc bench at 105 C). This stays a listed miss of the crossings.
 Every other bench runs through at every crossing, and CI runs the dc bench
 at typ only, where a separate run finished all 100 samples.
 
+Supply rejection
+----------------
+
+The tables above come from commit 12cd76d, before the control block made
+vdd_sw, and were not rerun for the present circuit. The psrr bench, which
+``make crossings`` now runs too, was run at every crossing on commit 2c8c598
+with section_hiq extracted (``signoff sim benches/crossings.toml psrr
+--corner NAME --samples 0 -j 1``). Every crossing meets both rows with at
+least 7 dB of margin in band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Code
+     - psrr_band (limit -50 dB)
+     - psrr_high (limit -40 dB)
+   * - fast_low_supply
+     - 13
+     - -57.8 dB
+     - -54.7 dB
+   * - slow_hot
+     - 1
+     - -62.4 dB
+     - -54.9 dB
+   * - slow_fast_passives
+     - 13
+     - -59.4 dB
+     - -55.1 dB
+   * - fast_slow_passives
+     - 1
+     - -58.0 dB
+     - -55.4 dB
+   * - fast_cold
+     - 13
+     - -57.0 dB
+     - -55.7 dB
+
+The in-band worst case sits at 20 kHz, where section B's peak lifts what
+reaches x, and the high range's at 1.9 MHz, where the ib lines carry it.
+The trim_q_move figure at fast_low_supply and fast_cold is that of the
+sign-off fast corner (0.388 % since section A's unequal trim steps), because
+the trim sweep runs at 27 C and 3.3 V on the same process and passives.
+
 The first cut's operating point failed at ss MOS, bcs passives, 3.0 V and
 -40 C with code 15. A noise run at slow_fast_passives with code 15 (the
 noise deck with its trim pins set high, run by hand) converged through gmin
