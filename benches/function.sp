@@ -59,6 +59,11 @@ if sw_move_mv > 1
   echo "error: vdd_sw is still settling at the step (it moved $&sw_move_mv mV in 100 us)"
   quit 1
 end
+* the switches' leakage across the RC, about 2 nA at fast, drops a few millivolts
+if sw_drop_mv > 50
+  echo "error: vdd_sw sits $&sw_drop_mv mV under vdd"
+  quit 1
+end
 print sw_move_mv sw_drop_mv
 let vout_ref = v(vout) - v(vref)
 let vin_ref = v(in_source) - v(vref)

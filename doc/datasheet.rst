@@ -11,9 +11,12 @@ the passband ripple peaks reach 0 dB. A 4-bit trim scales every filter
 resistor together, and one code a part sets the edge.
 
 Venquad has no digital logic. The trim pins drive a transistor-level
-inverter pair a bit (trimdrv) that holds the transmission gates of the trim
-segments, so there is no RTL view and no OpenROAD flow. An inverter pair in
-the same block buffers en, which powers the filter down while it is low.
+inverter pair a bit in the control block, which holds the transmission gates
+of the trim segments, so there is no RTL view and no OpenROAD flow. The
+control block also filters vdd into vdd_sw (7.7 Mohm of rhigh into 24 pF of
+MOS gate), which supplies those inverters and the switches' n-wells, so
+that supply ripple stays off the filter's inner nodes. An inverter pair on
+vdd buffers en, which powers the filter down while it is low.
 
 Pins
 ----
@@ -53,7 +56,7 @@ Typical curves
 --------------
 
 The curves come from ``make datasheet`` (``signoff sim`` of the model,
-response and function benches at the three corners, section_hiq extracted,
+response, function and psrr benches at the three corners, section_hiq extracted,
 then ``doc/figures.py``).
 Solid lines are the transistors, dashed lines the model built from the same
 run's block simulations.
@@ -83,6 +86,12 @@ run's block simulations.
    Edge against trim code at 27 C and 3.3 V on each process (response
    bench search on transistors, and the model). The shaded band is the
    specification's edge window.
+
+.. figure:: psrr.png
+
+   Supply rejection, |vout - vref| / |vdd| with vref and vin quiet against
+   vss, at each corner's searched code (psrr bench). The dashed lines are
+   the project's limits.
 
 .. figure:: section_hiq_layout.png
 
@@ -173,7 +182,5 @@ Known limits
 ------------
 
 * The noise row is not met and is recorded as out of reach (see above).
-* The spread of either section's Q across trim codes 1 to 14 is 0.411 % at
-  fast against the project's own 0.4 % row.
 * THD is given at the slow corner only, as the specification asks. The model
   is linear, so it gives no THD against amplitude or frequency.

@@ -319,7 +319,7 @@ Noise row read as an error
 Power-down
 ----------
 
-With en low, trimdrv's enable pair gives enb high and en_on low. The bias
+With en low, the control block's enable pair (trimdrv at the time) gives enb high and en_on low. The bias
 then pulls vbp to vdd and vbn to vss, holds its start-up node sx at vss with
 the pull-up off, and pulls both ib lines to vdd. Each op-amp's M8 (1/0.45 um)
 holds M6's gate at vss, because with the tail off d2 floats and M6 could pull
@@ -436,6 +436,89 @@ Mirror and M8 in the drawing
    9.004 dB at typ, slow and fast, and all three planted faults were
    caught. ``make rules`` passed LU.b (farthest N+ area 15.2 um from a tie)
    and the kit's antenna deck reported no Ant.* item.
+
+Supply rejection
+----------------
+
+Ripple on vdd reaches vout - vref by three paths. The trim switches' n-wells
+and the inverters that drive their gates inject at x, where section B's Q
+lifts it near the edge. The ib lines carry it into both op-amps' tails and
+output stages, in band through the bias's output conductance and near 2 MHz
+through the lines' capacitance to vss. The control block (formerly trimdrv)
+now makes vdd_sw from vdd through 14 rhigh units (0.5 x 170 um, 7.7 Mohm at
+typ) into 5400 um^2 of NMOS gate (24 pF), and vdd_sw supplies the trim
+inverters and every switch's n-well. The en inverters stay on vdd, so the
+bias follows en at once. Each op-amp has M9, a 48/10 um PMOS from ib to
+vdd (2.0 pF at typ), and the top level's ib wires are loaded to vdd rather
+than vss. The psrr bench (benches/psrr.sp through benches/trimmed.py) runs
+AC of 1 V on vdd at the searched code, with vref and vin from quiet sources
+behind 100 ohm and 1 kohm and the pins following vdd.
+
+vdd_sw's RC and the leakage across it
+   rhigh at bcs and 105 C is 0.625 of its typical value by the kit's model
+   (344 kohm against 551 kohm a unit) and the gate capacitance at ss is 0.957
+   of typical, so 7.7 Mohm and 24 pF at typ give a corner of 1.44 kHz in the
+   worst pairing, under the 1.6 kHz bound. The shutdown bench measures the
+   time constant in its own run from the gap vdd - vdd_sw: 195 us at typ,
+   274 us at slow and 128 us at fast (1.25 kHz). With the filter running,
+   the switches' leakage leaves vdd_sw 1.6 mV under vdd at slow and 7.6 mV at
+   fast (function bench, 2 ms after the ramp).
+
+Ideal vdd_sw made the rejection worse
+   With the RC in place and today's bias, psrr_band read -51.0 dB at fast,
+   1 dB inside its limit. Forcing vdd_sw quiet in a copy of that run (a 1 F
+   capacitor in place of the MOS capacitor) gave -47.5 dB, and forcing the
+   ib lines to follow vdd gave -65.2 dB. So the bias was the larger term and
+   vdd_sw's residue partly cancelled it. A quiet gate on the two sinks gave
+   -57.6 dB and cascoded sinks -54.6 dB, which put the rest in the bias core.
+   Raising the core's and the sinks' channels from 4 to 10 um at the same
+   W/L (M3, M4 20/10 um, M1 10/10 um, M2 40/10 um, M5, M6 10/10 um) gave
+   -56.5 dB, with the supply current at 223.5 uA against 230.4 and the
+   op-amp's GBW at slow 8.53 MHz. At typ, slow and fast psrr_band reads
+   -60.8, -65.4 and -56.5 dB and psrr_high -55.4, -55.7 and -54.9 dB on the
+   schematic of 2c8c598.
+
+Brown-out drained vdd_sw
+   The brownout bench now dips 2 ms after the ramp, when vdd_sw has settled,
+   and checks that vdd_sw stays above vref + 0.8 V, the highest filter node,
+   so the switches' n-wells stay reverse biased. At first vdd_sw fell from
+   3.6 to 1.72 V at fast during the 1 us fall of vdd. While a high trim pin
+   falls with vdd it passes mid-rail, and each inverter pair on vdd_sw
+   conducts from vdd_sw to vss in turn (the first stage directly, the second
+   while the first's output slews). Starving only the first stage (10 um
+   channels) left 2.53 V, and starving both stages (1/10 um PMOS,
+   0.5/10 um NMOS) leaves 3.26 V at fast and 2.90 V at slow. The starved
+   stages still switch in about 1 us into the 0.3 to 0.5 pF of a t or tb
+   line, and the brown-out recovery reads 340.8, 336.8 and 369.3 us at typ,
+   slow and fast. In a slower supply collapse vdd_sw still follows vdd down,
+   and it then recovers with its own time constant.
+
+Function step before vdd_sw settled
+   The function bench stepped its input 600 us after the ramp, 2.3 of
+   vdd_sw's time constants at slow, while vdd_sw was still 10 % low. The
+   step now comes at 2 ms, and the bench fails unless vdd_sw moved less
+   than 1 mV in the 100 us before it (0.70 mV at slow).
+
+Start-up bench stalled at slow
+   After the bias change the startup bench at slow stopped 0.41 us into its
+   1 us supply ramp with a timestep too small at mid. The same deck ran
+   through with the step bounded to 0.05 us, so the bench now bounds its
+   first transient to a twentieth of the ramp (50 us for the 1 ms ramp).
+   The open_startup_branch fault still reads 100 % at typ on a patched
+   copy.
+
+xschem exit code 10
+   The first generated control schematic placed two labels of one node at
+   the same point where two resistor units met, and xschem exited with 10
+   and an empty log while it still wrote the netlist. The generator now
+   draws one wire between units with one label on a stub.
+
+trim_q_move at fast
+   Q of section A fell by 0.41 % from code 1 to code 14 at fast, while a
+   single-pole model of the section moves it by 0.03 %. Trim segments 3 %
+   longer in R1 and R2 and 3 % shorter in R3 turn Q up with the code at the
+   same f0 and gain, and the row now reads 0.349, 0.318 and 0.388 % at typ,
+   slow and fast, set by section B's bit 3 (doc/attempts/).
 
 Model
 -----

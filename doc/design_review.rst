@@ -281,20 +281,29 @@ with that stage named.
      - no row yet
      - Switch n-wells and trim inverters on a filtered vdd_sw, own rows
        psrr_band and psrr_high.
-     - open: the supply-rejection stage (psrr bench)
+     - psrr bench at every corner (benches/psrr.sp with the searched code,
+       vref and vin quiet behind 100 ohm and 1 kohm): psrr_band -60.8,
+       -65.4 and -56.5 dB at typ, slow and fast on the schematic of 2c8c598,
+       and -57.0 to -62.4 dB at the five crossings (doc/crossings.rst)
    * - R26
      - Near 2 MHz C1B shorts x to vref, so vdd_sw does nothing there, and the
        ib lines' capacitance to vss leaves -39.4 dB.
      - psrr_high missed
      - About 2 pF from each ib line to vdd at its op-amp, ib routed beside
        vdd.
-     - open: the supply-rejection stage (psrr_high)
+     - psrr_high: M9 (48/10 um, 2.0 pF) in each op-amp, ib wire loads to
+       vdd in the top level and ib's riser beside vdd in section_hiq; -55.4,
+       -55.7 and -54.9 dB at typ, slow and fast on the schematic of 2c8c598,
+       worst near 1.9 MHz
    * - R27
      - An RC of 3 Mohm and 10 pF for vdd_sw leaves -43.1 dB at 20 kHz.
      - psrr_band missed
      - Corner at or under 1.6 kHz at the low-R, low-C corner, judged with
        the repaired bias.
-     - open: the supply-rejection stage (psrr_band)
+     - psrr_band: vdd_sw from 7.7 Mohm of rhigh and 24 pF of MOS gate
+       (1.25 kHz at fast); the bias repaired with 10 um channels in its core
+       and sinks, which alone took psrr_band at fast from -50.8 to -56.5 dB
+       (the design notes give the split of the terms)
    * - R28
      - Drawn as today, the two sections alone take 0.510 mm^2 before the
        bias, control and straps.
@@ -318,7 +327,9 @@ with that stage named.
        ramp and reads as shutdown current if taken early.
      - shutdown_current falsely high
      - Read the current at least seven vdd_sw time constants after the ramp.
-     - open: the power-down and supply-rejection stages
+     - shutdown bench, which measures vdd_sw's time constant in its own run
+       (195, 274 and 128 us at typ, slow and fast) and fails unless the read
+       at 4.9 ms comes at least seven of them after the ramp (18 at slow)
    * - R31
      - The dc bench stopped with "timestep too small" at vref in 2 of 60
        extra mismatch samples (59 and 92), and its bias check then read a
@@ -441,7 +452,8 @@ with that stage named.
      - psrr_band missed at fast
      - The RC bound holds at the low-R, low-C corner, hot (about 7.7 Mohm
        with 20 pF).
-     - open: the supply-rejection stage (psrr_band at fast)
+     - psrr_band at fast (-56.5 dB) and at every crossing; the control
+       block's RC, 7.7 Mohm and 24 pF at typ, measures 128 us at fast
    * - R44
      - cells/section_hiq.spice is typed out by design/sections.py and
        checked as text; a diode added by hand would fail that check, and the
@@ -462,8 +474,9 @@ with that stage named.
      - benches/pins.spice (rail and held level for each pin, en with its own
        pulse, tested in tests/test_benches.py); brownout holds en from its
        own source and fails if en falls in the dip; the shutdown read waits
-       5 ms after the ramp for the filter's own drift, and the vdd_sw time
-       constants are open for the supply-rejection stage
+       5 ms after the ramp for the filter's own drift, and the shutdown bench
+       measures vdd_sw's time constant and fails if the read comes before
+       seven of them
    * - R46
      - One powerdown bench that reads the shutdown current and runs three
        wake-ups is a 15 ms transient, and the planted enable fault would

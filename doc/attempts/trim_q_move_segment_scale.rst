@@ -15,8 +15,8 @@ base units and those of R3 3 % shorter, with the base units shortened or
 lengthened to keep each resistor at its design value at the centre code
 (SEGMENT_SCALE in design/sections.py). R1 and R2 keep their ratio, so the gain
 does not move with the code, and R2 R3 keeps its step, so f0 of A keeps its.
-A model of the section with these steps moves Q of A by -0.40 % from code 1 to
-code 14, against the +0.41 % fall above.
+A single-pole model of the section with these steps gives Q of A -0.38 % from
+code 1 to code 14 (+0.03 % without them), against the +0.41 % above.
 
 Each figure is trim_q_move_pct of the response bench on the schematic
 (``signoff sim signoff/venquad.toml response --corner C --samples 0

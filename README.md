@@ -11,8 +11,10 @@ section gains set so that both op-amp outputs peak at the output's level
 ```
                   trim3..trim0, en
                           |
-                     +---------+  t3..t0, tb3..tb0 (static), enb
-                     | trimdrv |-----------+-------------------+
+                     +---------+  t3..t0, tb3..tb0 (static), enb, vdd_sw
+                     | control |-----------+-------------------+
+                     | vdd_sw: |           |                   |
+                     | rhigh RC|           |                   |
                      +---------+           |                   |
  vin --(source <= 1 k)--> +----------------+--+   +------------+-------+
                           | section_lowq (A)  |mid| section_hiq (B)    |--> vout (ADC, 5 pF)
@@ -22,7 +24,7 @@ section gains set so that both op-amp outputs peak at the output's level
                                     | ib_a                  | ib_b
                           +---------+-----------------------+----------+
                           | bias: beta multiplier, rppd, start-up,     |
-                          | off with en_on and enb from trimdrv        |
+                          | off with en_on and enb from control        |
                           +--------------------------------------------+
  vref (vdd/2, from at most 100 ohm) is the signal ground: it drives both
  op-amps' non-inverting inputs and returns C1A and C1B.
@@ -38,7 +40,15 @@ noise row is out of reach (see the design notes). Venquad has no digital logic:
 the trim pins feed a transistor-level driver, so it has no RTL view and no
 OpenROAD flow.
 
-While en is low the filter is powered down. The driver's enable pair gives
+Regulator ripple on vdd must not reach vout - vref, which the ADC samples. The
+control block makes vdd_sw from vdd through 7.7 Mohm of rhigh into 24 pF of
+MOS gate (a 195 us time constant at typ, 128 us at fast), and vdd_sw supplies
+the trim inverters and every switch's n-well, which couple into x. Each
+op-amp has 2 pF from its ib line to vdd, and the bias's core and sinks use
+10 um channels, so the ib lines follow vdd. vref must be quiet against vss,
+because the filter rejects vdd, not a vref that moves with it.
+
+While en is low the filter is powered down. The control block's enable pair gives
 enb high and en_on low, the bias turns its core and start-up pull-up off and
 pulls both ib lines to vdd, and each op-amp holds its output device's gate
 at vss, so vout is undriven and drifts to vin through the resistors. When en
@@ -177,7 +187,7 @@ so that signoff's bench commands find its python3.
 | `make fit` | the resistor corrections from the simulated sections (`design/fit_sections.py --extracted` for section B as drawn) |
 | `make rules` | our own LU.b, wide-metal and centroid checks and the kit's antenna deck on build/gds/section_hiq.gds |
 | `make picture` | the datasheet's picture of section_hiq, doc/section_hiq_layout.png, from the GDS |
-| `make crossings` | each block's shortest bench and the recovery benches at the crossings that CI leaves out, eight at once (doc/crossings.rst) |
+| `make crossings` | each block's shortest bench, the recovery benches and the psrr bench at the crossings that CI leaves out, eight at once (doc/crossings.rst) |
 | `$PYTHON_EXE layout/section_hiq.py --part NAME` | one layout part alone in a labelled wrapper, for its own DRC and LVS |
 | `build/venv/bin/python3 design/noise_attempts.py` | the noise of design variants within the MIM budget |
 | `make ci` | netlists, the tests, then `signoff run` on every configuration in `signoff/` (what `.ci/run` calls) |
@@ -189,7 +199,7 @@ A single bench at one corner runs with
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf cells (opamp, bias, tgate_lowq and tgate_hiq, and trimdrv typed out by a script), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the script that types out trimdrv.sch |
+| `cells/` | xschem leaf cells (opamp, bias, tgate_lowq and tgate_hiq, and control typed out by a script), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the script that types out control.sch |
 | `layout/` | section_hiq drawn by `section_hiq.py` from its three parts, `rules.py`, our own LU.b, wide-metal and centroid check, and `antenna.py`, which runs the kit's antenna deck and counts its Ant.* items |
 | `design/` | section ordering, gain assignment, MFB synthesis and predistortion |
 | `model/` | the filter model (`venquad.py`) and the long mismatch budget (`budget.py`) |
@@ -197,5 +207,5 @@ A single bench at one corner runs with
 | `measure/` | measurement code used by the benches |
 | `tests/` | unit tests; `tests/cases/` holds the test decks |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | the datasheet with its plots and `figures.py`, which makes them, the design review, design notes, the crossings record, the mismatch budget, and `attempts/`, the noise row's three recorded attempts |
+| `doc/` | the datasheet with its plots and `figures.py`, which makes them, the design review, design notes, the crossings record, the mismatch budget, and `attempts/`, the noise row's three recorded attempts and the trim_q_move attempt |
 | `tests/faults/` | the planted faults, each a patch that a sign-off run applies to a copy |
