@@ -45,9 +45,13 @@ if live_a < 50e-6 | live_b < 50e-6
   quit 1
 end
 
-* supply start; at slow the 1 us ramp stalled 0.41 us in on a timestep too small at
-* mid without a step bound of a twentieth of the ramp
+* supply start. Without a step bound the 1 us ramp stalled at slow with a timestep
+* too small at mid, and with a bound of 50 us so did the 1 ms ramp at fast with the
+* start-up branch open; a twentieth of the ramp, at most 5 us, ran through both.
 let step_bound = v(ramp_node)*1e-6/20
+if step_bound > 5u
+  let step_bound = 5u
+end
 tran 0.2u $&op1.t_end 0 $&op1.step_bound
 let ia = -i(Vdd_a)
 let ib = -i(Vdd_b)

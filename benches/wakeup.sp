@@ -39,7 +39,9 @@ Cload vout vss 5p
 .control
 set num_threads=1
 save vout vin vref vdd en xdut.xhiq.x xdut.ib_a xdut.ib_b
-tran 1u $&stop_at 0 2u
+* a 2 us step bound stalled at typ with a timestep too small at vref's antenna diode
+* as en rose the third time; 1 us ran through
+tran 1u $&stop_at 0 1u
 
 let last = length(time) - 1
 let stopped = time[last]

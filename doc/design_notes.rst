@@ -505,7 +505,19 @@ Start-up bench stalled at slow
    through with the step bounded to 0.05 us, so the bench now bounds its
    first transient to a twentieth of the ramp (50 us for the 1 ms ramp).
    The open_startup_branch fault still reads 100 % at typ on a patched
-   copy.
+   copy. In the first CI run of this stage (fd03de1) that fault's copy
+   stalled the same way at fast, 0.90 ms into the 1 ms ramp with the 50 us
+   bound, so the row errored instead of failing and the fault counted as
+   not caught. The bound is now also held to at most 5 us, and the fault's
+   copy reads 100 % at typ and slow and 99.999 % at fast.
+
+Wake-up stalled at vref's antenna diode
+   In the same CI run the wakeup bench at typ stopped 18.0005 ms in, as en
+   rose for the third time, with a timestep too small at vref, where the
+   extracted section_hiq carries the kit's dantenna. The deck bounded its
+   step to 2 us. Copies of that run with a 1 us bound or a 2 us en edge ran
+   through (356.2 and 362.5 us), and one with rshunt set stalled at the first
+   rise. The bench now bounds its step to 1 us.
 
 xschem exit code 10
    The first generated control schematic placed two labels of one node at
