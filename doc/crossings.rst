@@ -144,7 +144,7 @@ least 7 dB of margin in band.
 The in-band worst case sits at 20 kHz, where section B's peak lifts what
 reaches x, and the high range's at 1.9 MHz, where the ib lines carry it.
 The trim_q_move figure at fast_low_supply and fast_cold is that of the
-sign-off fast corner (0.388 % since section A's unequal trim steps), because
+sign-off fast corner (0.366 % in .ci/run on 695557c, section_hiq extracted), because
 the trim sweep runs at 27 C and 3.3 V on the same process and passives.
 
 The first cut's operating point failed at ss MOS, bcs passives, 3.0 V and

@@ -114,24 +114,42 @@ Reference and ADC connection
    the feedthrough cancels. A vref source of more than 100 ohm raises the
    floor in proportion and also adds its own noise at the output.
 
+Supply rejection and power-up
+   Ripple on vdd reaches vout - vref at most -56.3 dB from 10 Hz to 20 kHz
+   and -55.2 dB from 20 kHz to 2 MHz over the three corners (psrr bench, in
+   the same ``make signoff`` run as the table above, and the plot). The worst
+   point in band is at 20 kHz, where section B's peak lifts what the trim
+   switches inject, and above it near 2 MHz, where the ib lines carry it.
+   These figures hold only with vref quiet against vss. A vref made from vdd
+   by a divider moves with vdd, and the filter passes that movement to vout
+   above the band. The switches and their drivers run from vdd_sw, which
+   vdd charges through 7.7 Mohm into 24 pF, with a time constant of 197 us at
+   typ, 277 us at slow and 128 us at fast (shutdown bench). The filter meets
+   its characteristics once vdd_sw has settled, 2 ms after the supply
+   reaches its level (seven time constants at slow), and the ADC should not
+   rely on vout before then. A brown-out of 10 us takes 0.1 to 0.34 V off
+   vdd_sw while the trim pins fall with vdd, and vout is back within 1 mV in
+   at most 371 us.
+
 Power-down
    With en low the bias core, its start-up pull-up and both op-amps are off,
    and the filter draws leakage only: 0.006 nA at typ, under 0.001 nA at
-   slow and 2.95 nA at fast, read 5 ms after the supply ramp (shutdown
-   bench). vout is then undriven and drifts to vin through the filter's
-   resistors, to within a few millivolts (switch leakage holds the nodes 3
-   to 5 mV above vin at fast with vin at vref - 0.8 V). When en rises, the
-   bias starts through its start-up branch within microseconds, but the
-   charge that C1B holds for vin - vref leaves through R3B into C2B. vout
-   therefore swings from rail to rail and stays outside vref +- 0.9 V for up
-   to 108 us after en rises, and it reaches 1 mV of its final value within
-   359 to 368 us (wakeup bench, with vin held at vref + 0.8 V, vref - 0.8 V
-   and vref + 0.33 V through the power-down, at the code of each corner's
-   trim search). The ADC must not sample vout for the first 450 us after en
-   rises. The inputs may stay driven while en is low. These figures come
-   from the shutdown and wakeup benches at typ, slow and fast with
-   section_hiq extracted, in the same ``make signoff`` run as the table
-   above.
+   slow and 2.26 nA at fast, read 5 ms after the supply ramp, at least 17 of
+   vdd_sw's time constants (shutdown bench). vout is then undriven and drifts
+   to vin through the filter's resistors, to within a few millivolts (switch
+   leakage holds the nodes 3 to 5 mV above vin at fast with vin at
+   vref - 0.8 V). When en rises, the bias starts through its start-up branch
+   within microseconds, but the charge that C1B holds for vin - vref leaves
+   through R3B into C2B. vout therefore swings from rail to rail and stays
+   outside vref +- 0.9 V for up to 108 us after en rises, and it reaches
+   1 mV of its final value within 345 to 363 us (wakeup bench, with vin held
+   at vref + 0.8 V, vref - 0.8 V and vref + 0.33 V through the power-down,
+   at the code of each corner's trim search). The ADC must not sample vout
+   for the first 450 us after en rises. The inputs may stay driven while en
+   is low. vdd_sw stays charged while en is low, so a wake-up does not wait
+   for it. These figures come from the shutdown and wakeup benches at typ,
+   slow and fast with section_hiq extracted, in the same ``make signoff``
+   run as the table above.
 
 Trim procedure
    Each part is trimmed once, at 27 C and 3.3 V. The edge falls by about

@@ -532,6 +532,205 @@ trim_q_move at fast
    same f0 and gain, and the row now reads 0.349, 0.318 and 0.388 % at typ,
    slow and fast, set by section B's bit 3 (doc/attempts/).
 
+Schematic frozen for the whole-filter layout
+   With supply rejection in place the schematic of every block is frozen
+   for the drawing of the whole filter: opamp, bias, control, tgate_lowq,
+   tgate_hiq and the two section netlists at commit 695557c. The figures
+   below are every row of both configurations from ``.ci/run`` on a fresh
+   clone of that commit (25 min 9 s), with section_hiq extracted and every
+   other block on its schematic. A row with one corner is judged there
+   only. Every row is met except noise and its stretch target, which stay
+   unmet, the noise row recorded as out of reach.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - typ
+     - slow
+     - fast
+     - Unit
+   * - edge
+     - 19.99 to 20.53
+     - 19.86 to 20.43
+     - 19.9 to 20.41
+     - kHz
+   * - attenuation
+     - 45.3
+     - 45.09
+     - 46.04
+     - dB
+   * - ripple
+     - 0.5046
+     - 0.5038
+     - 0.5106
+     - dB
+   * - ripple_mismatch
+     - 0.502 to 0.5454
+     - 
+     - 
+     - dB
+   * - offset
+     - 1.143
+     - 
+     - 
+     - mV
+   * - supply_current
+     - 223.5
+     - 
+     - 
+     - uA
+   * - thd
+     - 
+     - -79.7
+     - 
+     - dB
+   * - thd_stretch
+     - 
+     - -79.7
+     - 
+     - dB
+   * - noise
+     - 123.6
+     - 
+     - 
+     - uVrms
+   * - noise_stretch
+     - 123.6
+     - 
+     - 
+     - uVrms
+   * - function_typ
+     - 267.1
+     - 
+     - 
+     - us
+   * - function
+     - -0.4967
+     - -0.4958
+     - -0.4976
+     - dB
+   * - stability_lowq
+     - 86.13
+     - 88.71
+     - 83.9
+     - deg
+   * - stability_hiq
+     - 69.08
+     - 71.48
+     - 66.18
+     - deg
+   * - startup
+     - 1.794e-05
+     - 1.79e-06
+     - 2.466e-05
+     - %
+   * - model
+     - 0.0205
+     - 0.0123
+     - 0.0206
+     - dB
+   * - trim_order_min
+     - 0.912
+     - 
+     - 
+     - 
+   * - trim_order_max
+     - 1.18
+     - 
+     - 
+     - 
+   * - trim_steps
+     - 18.05
+     - 
+     - 
+     - %
+   * - trim_code
+     - 6
+     - 1
+     - 13
+     - 
+   * - trim_f0_split
+     - 0.231
+     - 0.208
+     - 0.273
+     - %
+   * - trim_q_move
+     - 0.332
+     - 0.304
+     - 0.366
+     - %
+   * - section_q
+     - 0.042
+     - 
+     - 
+     - %
+   * - model_edge
+     - 20 to 20.54
+     - 19.93 to 20.49
+     - 19.91 to 20.43
+     - kHz
+   * - model_ripple
+     - 0.5386
+     - 0.5199
+     - 0.5549
+     - dB
+   * - model_offset
+     - 1.13
+     - 1.048
+     - 1.248
+     - mV
+   * - stability_gm_lowq
+     - 37.03
+     - 36.98
+     - 35.17
+     - dB
+   * - stability_gm_hiq
+     - 42.84
+     - 42.51
+     - 42.02
+     - dB
+   * - overload_recovery
+     - 291.3
+     - 270.3
+     - 297.8
+     - us
+   * - brownout_recovery
+     - 342.5
+     - 338.4
+     - 371.1
+     - us
+   * - shutdown_current
+     - 0.006449
+     - 7.848e-05
+     - 2.258
+     - nA
+   * - shutdown_current_typ
+     - 0.006449
+     - 
+     - 
+     - nA
+   * - wakeup
+     - 356.2
+     - 345.4
+     - 362.6
+     - us
+   * - psrr_band
+     - -60.4
+     - -64.49
+     - -56.26
+     - dB
+   * - psrr_high
+     - -55.57
+     - -55.74
+     - -55.22
+     - dB
+   * - hiq_peak
+     - 8.996
+     - 8.988
+     - 9.005
+     - dB
+
 Model
 -----
 

@@ -43,3 +43,6 @@ row. Q of B steps down by about 0.3 % where bit 3 opens (codes 7 to 8), the
 largest segment's switch, and section B's switches are drawn, so they were
 left as they are. The row is met at every corner with 0.012 % of margin at
 fast.
+
+With section_hiq extracted, ``.ci/run`` on commit 695557c reads 0.332, 0.304
+and 0.366 % at typ, slow and fast.

@@ -76,9 +76,9 @@ row, SIGNOFF PASS). signoff runs no antenna rules, so `make rules` runs the
 kit's antenna deck on it and reads no Ant.* item, with one dantenna on vref
 beside the input pair. Every row of `signoff/venquad.toml` simulates section B
 extracted and every other block on its schematic. The figures below come from
-`.ci/run` on a fresh clone of commit 939ad00 with an empty HOME, Debian's
-python3 first on PATH and a copy of the locked limits beside it (158 tests,
-both configurations whole, 23 min 55 s on 8 cores). The schematic
+`.ci/run` on a fresh clone of commit 695557c with an empty HOME and a copy of
+the locked limits beside it (159 tests, both configurations whole, 25 min 9 s
+on 8 cores). The schematic
 noise figure comes from `build/venv/bin/python3 design/noise_attempts.py`. Corners are typ
 (tt, 3.3 V, 27 C), slow (ss, 3.0 V, -40 C, passives wcs) and fast (ff, 3.6 V,
 105 C, passives bcs). Mismatch rows use 40 fixed seeds at typ. "Transistors"
@@ -88,31 +88,33 @@ corner.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| -0.5 dB edge, code chosen at 27 C and 3.3 V | 19.2 to 20.8 kHz | 19.88 and 20.53 kHz | slow at 105 C, typ at -40 C | transistors |
+| -0.5 dB edge, code chosen at 27 C and 3.3 V | 19.2 to 20.8 kHz | 19.86 and 20.53 kHz | slow at 105 C, typ at -40 C | transistors |
 | attenuation at 60 kHz | at least 40 dB | 45.09 dB | slow | transistors |
-| passband ripple | at most 0.8 dB | 0.513 dB | fast | transistors |
-| ripple over the mismatch set | at most 0.8 dB | 0.560 dB | typ, sample 25 | transistors |
-| output offset sigma | at most 3 mV | 1.27 mV | typ, 40 samples | transistors |
-| supply current | at most 450 uA | 230 uA | typ | transistors |
-| THD, 2 kHz, 1.5 Vpp out, worst code (3) | at most -60 dB (stretch -70) | -79.5 dB | slow | transistors |
-| output noise, 10 Hz to 20 kHz, from .noise | at most 80 uVrms (stretch 50) | 123.5 uVrms, not met and recorded as out of reach (122.2 on the schematic) | typ | transistors |
-| settling to 1 mV after a 1 V step | at most 300 us | 267.39 us | typ | transistors |
+| passband ripple | at most 0.8 dB | 0.511 dB | fast | transistors |
+| ripple over the mismatch set | at most 0.8 dB | 0.545 dB | typ, sample 15 | transistors |
+| output offset sigma | at most 3 mV | 1.14 mV | typ, 40 samples | transistors |
+| supply current | at most 450 uA | 224 uA | typ | transistors |
+| THD, 2 kHz, 1.5 Vpp out, worst code (3) | at most -60 dB (stretch -70) | -79.7 dB | slow | transistors |
+| output noise, 10 Hz to 20 kHz, from .noise | at most 80 uVrms (stretch 50) | 123.6 uVrms, not met and recorded as out of reach (122.2 on the schematic) | typ | transistors |
+| settling to 1 mV after a 1 V step, 2 ms after the ramp | at most 300 us | 267.1 us | typ | transistors |
 | DC gain of the step | -0.6 to -0.4 dB | -0.498 to -0.496 dB | all corners | transistors |
-| phase margin, section A / B | at least 55 deg | 84.7 / 66.7 deg | fast | transistors |
-| gain margin, section A / B | at least 10 dB | 36.1 / 42.9 dB | fast | transistors |
-| bias start-up error, 1 us and 1 ms ramps, and en rising 200 us after the ramp | at most 5 % | 4e-5 % | typ | transistors |
-| overload recovery to 1 mV, vin 1 ms at either rail (own row) | at most 330 us | 297.6 us (269.9 slow, 290.3 typ), codes 13, 1 and 6 from its own search | fast | transistors, overload bench |
-| brown-out recovery to 1 mV, vdd 10 us at 0 V with en held (own row) | at most 450 us | 376.9 us (362.3 slow, 367.4 typ), codes 13, 1 and 6 from its own search | fast | transistors, brownout bench |
-| supply current with en low, 5 ms after the ramp (own rows) | at most 100 nA, 10 nA at typ | 2.95 nA (0.0062 typ, under 0.001 slow) | fast | transistors, shutdown bench |
-| wake-up to 1 mV after en rises, vin held at vref + 0.8, - 0.8 and + 0.33 V (own row) | at most 450 us | 368.1 us (358.9 slow, 361.9 typ), codes 13, 1 and 6 from its own search | fast | transistors, wakeup bench |
-| peak gain of section B alone (section_hiq) | 8.7 to 9.3 dB | 8.988 to 9.004 dB | all corners | extracted section_hiq |
+| phase margin, section A / B | at least 55 deg | 83.9 / 66.2 deg | fast | transistors |
+| gain margin, section A / B | at least 10 dB | 35.2 / 42.0 dB | fast | transistors |
+| bias start-up error, 1 us and 1 ms ramps, and en rising 200 us after the ramp | at most 5 % | 2.5e-5 % | fast | transistors |
+| overload recovery to 1 mV, vin 1 ms at either rail (own row) | at most 330 us | 297.8 us (270.3 slow, 291.3 typ), codes 13, 1 and 6 from its own search | fast | transistors, overload bench |
+| brown-out recovery to 1 mV, vdd 10 us at 0 V with en held, 2 ms after the ramp (own row) | at most 450 us | 371.1 us (338.4 slow, 342.5 typ), codes 13, 1 and 6 from its own search | fast | transistors, brownout bench |
+| supply current with en low, 5 ms after the ramp, at least seven vdd_sw time constants (own rows) | at most 100 nA, 10 nA at typ | 2.26 nA (0.0064 typ, under 0.001 slow) | fast | transistors, shutdown bench |
+| wake-up to 1 mV after en rises, vin held at vref + 0.8, - 0.8 and + 0.33 V (own row) | at most 450 us | 362.6 us (345.4 slow, 356.2 typ), codes 13, 1 and 6 from its own search | fast | transistors, wakeup bench |
+| supply rejection, 10 Hz to 20 kHz, vref quiet (own row) | at most -50 dB | -56.3 dB (-64.5 slow, -60.4 typ) | fast | transistors, psrr bench |
+| supply rejection, 20 kHz to 2 MHz, vref quiet (own row) | at most -40 dB | -55.2 dB (-55.7 slow, -55.6 typ) | fast | transistors, psrr bench |
+| peak gain of section B alone (section_hiq) | 8.7 to 9.3 dB | 8.988 to 9.005 dB | all corners | extracted section_hiq |
 | model against transistors, gain at 20 kHz | at most 0.3 dB | 0.012 to 0.021 dB | all corners | model and transistors |
-| model edge (own row) | 19.2 to 20.8 kHz | 19.90 to 20.53 kHz | all corners and the edge row's extremes | model |
-| model ripple (own row) | at most 0.8 dB | 0.517 to 0.560 dB | all corners | model |
+| model edge (own row) | 19.2 to 20.8 kHz | 19.91 to 20.54 kHz | all corners and the edge row's extremes | model |
+| model ripple (own row) | at most 0.8 dB | 0.520 to 0.555 dB | all corners | model |
 | model output offset sigma (own row) | at most 3 mV | 1.05 to 1.25 mV | all corners | model |
-| model output noise, printed beside the transistors' | none | 122.4 against 123.5 uVrms (typ), 101.7 / 102.5 (slow), 151.3 / 152.7 (fast) | trimmed code | model and transistors |
+| model output noise, printed beside the transistors' | none | 122.5 against 123.6 uVrms (typ), 101.7 / 102.5 (slow), 151.5 / 152.8 (fast) | trimmed code | model and transistors |
 
-The overload, brown-out and wake-up benches run the trim search of their
+The overload, brown-out, wake-up and psrr benches run the trim search of their
 own process and passives at 27 C and 3.3 V first, as the product is trimmed,
 and print the code they used (`benches/trimmed.py`); at the crossing
 fast_low_supply the overload and brown-out benches pick the fast corner's
@@ -124,12 +126,12 @@ within 10 mV of vin, and reads vout outside vref +- 0.9 V for up to 108 us
 after en rises.
 Own rows: the trim code lies within 1 to 14 (1, 6 and 13 at slow, typ and
 fast, the same codes that the model picks), trim steps within 25 % of
-R(code) (18.5 % at typ), the f0 of A over f0 of B moves at most 0.27 % and Q
-at most 0.41 % across codes 1 to 14 (limits 0.3 and 0.4 %, the latter missed
-at fast), and Q of both sections lies within 0.06 % of design at typ (limit
-0.5 %). The planted faults are caught: C2B of four units by hiq_peak (7.76 dB)
-and by the model's ripple (1.52 to 1.57 dB), an open start-up branch by the
-startup row (100 % error), ib_b's power-down device wired to vss by
+R(code) (18.05 % at typ), the f0 of A over f0 of B moves at most 0.273 % and Q
+at most 0.366 % across codes 1 to 14 (limits 0.3 and 0.4 %), and Q of both
+sections lies within 0.042 % of design at typ (limit 0.5 %). The planted
+faults are caught: C2B of four units by hiq_peak (7.77 dB) and by the
+model's ripple (1.53 to 1.55 dB), an open start-up branch by the startup row
+(99.999 to 100 % error), ib_b's power-down device wired to vss by
 shutdown_current (92 to 249 uA), a lost substrate tie by layout/rules.py,
 and vref's antenna diode dropped from layout and netlist by the kit's
 antenna deck in `make rules` (48 items on each of Ant.b_Metal5,
