@@ -459,10 +459,11 @@ vdd_sw's RC and the leakage across it
    (344 kohm against 551 kohm a unit) and the gate capacitance at ss is 0.957
    of typical, so 7.7 Mohm and 24 pF at typ give a corner of 1.44 kHz in the
    worst pairing, under the 1.6 kHz bound. The shutdown bench measures the
-   time constant in its own run from the gap vdd - vdd_sw: 195 us at typ,
-   274 us at slow and 128 us at fast (1.25 kHz). With the filter running,
-   the switches' leakage leaves vdd_sw 1.6 mV under vdd at slow and 7.6 mV at
-   fast (function bench, 2 ms after the ramp).
+   time constant in its own run from the gap vdd - vdd_sw: 197 us at typ,
+   277 us at slow and 128 us at fast (1.24 kHz) in ``.ci/run`` on 695557c.
+   With the filter running, the switches' leakage leaves vdd_sw 1.7 mV under
+   vdd at slow and 3.2 mV at fast in the same run (function bench, 2 ms
+   after the ramp).
 
 Ideal vdd_sw made the rejection worse
    With the RC in place and today's bias, psrr_band read -51.0 dB at fast,
