@@ -328,8 +328,9 @@ with that stage named.
      - shutdown_current falsely high
      - Read the current at least seven vdd_sw time constants after the ramp.
      - shutdown bench, which measures vdd_sw's time constant in its own run
-       (195, 274 and 128 us at typ, slow and fast) and fails unless the read
-       at 4.9 ms comes at least seven of them after the ramp (18 at slow)
+       (197, 277 and 128 us at typ, slow and fast in .ci/run on 695557c)
+       and fails unless the read at 4.9 ms comes at least seven of them
+       after the ramp (17.7 at slow)
    * - R31
      - The dc bench stopped with "timestep too small" at vref in 2 of 60
        extra mismatch samples (59 and 92), and its bias check then read a
