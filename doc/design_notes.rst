@@ -533,6 +533,16 @@ trim_q_move at fast
    same f0 and gain, and the row now reads 0.349, 0.318 and 0.388 % at typ,
    slow and fast, set by section B's bit 3 (doc/attempts/).
 
+Two PCell loads at once
+   In the CI run of c8d749f the dropped_vref_diode fault's build failed
+   before its GDS was written: its import of the kit's PCell library found
+   /tmp/via_stack_code_pre.py gone. While it loads, the library writes each
+   PCell module's preprocessed copy under one fixed name in the temporary
+   folder and deletes it again, and the c2b_four_units fault was building
+   its own GDS at the same moment. Eight imports started at once failed in
+   3 of 8. layout/pycells.py now loads the library with a temporary folder
+   of the process's own, and eight imports at once all load.
+
 Schematic frozen for the whole-filter layout
    With supply rejection in place the schematic of every block is frozen
    for the drawing of the whole filter: opamp, bias, control, tgate_lowq,

@@ -9,7 +9,7 @@ from pathlib import Path
 KLAYOUT_TECH = os.environ["PDK_ROOT"] + "/ihp-sg13g2/libs.tech/klayout"
 sys.path += [KLAYOUT_TECH + "/python", KLAYOUT_TECH + "/python/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401
+import pycells  # noqa: E402,F401
 
 ROOT = Path(__file__).resolve().parent.parent
 SWITCH_NETLIST = ROOT / "build" / "cells" / "tgate_hiq.spice"
