@@ -202,7 +202,7 @@ A single bench at one corner runs with
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells (opamp, bias, tgate_lowq and tgate_hiq, and control typed out by a script), the section netlists typed out by `design/sections.py`, the top `venquad.spice`, and `generate/`, the script that types out control.sch |
-| `layout/` | section_hiq drawn by `section_hiq.py` from its three parts, `rules.py`, our own LU.b, wide-metal and centroid check, and `antenna.py`, which runs the kit's antenna deck and counts its Ant.* items |
+| `layout/` | section_hiq drawn by `section_hiq.py` from its three parts, `pycells.py`, which loads the kit's PCells, `rules.py`, our own LU.b, wide-metal and centroid check, and `antenna.py`, which runs the kit's antenna deck and counts its Ant.* items |
 | `design/` | section ordering, gain assignment, MFB synthesis and predistortion |
 | `model/` | the filter model (`venquad.py`) and the long mismatch budget (`budget.py`) |
 | `benches/` | ngspice decks, `pins.spice` (the trim pins that every deck includes), the shared trim search (`search.py`), `trimmed.py` (a deck on the trimmed filter), and the response, stability and model command benches |
