@@ -192,9 +192,9 @@ Long mismatch budget
    stayed within 19.72 to 20.56 kHz, and the output offset sigma was 1.12,
    1.04 and 1.24 mV. R and C mismatch alone moves each section's f0 by 0.05
    to 0.09 % and its Q by 0.03 to 0.05 % (one sigma). The 40-sample
-   transistor set at typ gave at most
-   0.560 dB of ripple and 1.27 mV of offset sigma. The full table is in the
-   mismatch budget record (doc/mismatch_budget.rst).
+   transistor set at typ gave at most 0.545 dB of ripple and 1.14 mV of
+   offset sigma in the same ``make signoff`` run as the table above. The
+   full table is in the mismatch budget record (doc/mismatch_budget.rst).
 
 Known limits
 ------------
