@@ -188,9 +188,9 @@ Long mismatch budget
    the kit's local variation of every rppd and cap_cmim unit and each
    op-amp's offset, and picks each draw's code as the trim procedure does.
    Every draw met the ripple and edge limits at every corner: the ripple
-   reached at most 0.575, 0.553 and 0.594 dB at typ, slow and fast, the edge
-   stayed within 19.72 to 20.56 kHz, and the output offset sigma was 1.12,
-   1.04 and 1.24 mV. R and C mismatch alone moves each section's f0 by 0.05
+   reached at most 0.573, 0.557 and 0.589 dB at typ, slow and fast, the edge
+   stayed within 19.73 to 20.54 kHz, and the output offset sigma was 1.13,
+   1.05 and 1.25 mV. R and C mismatch alone moves each section's f0 by 0.05
    to 0.09 % and its Q by 0.03 to 0.05 % (one sigma). The 40-sample
    transistor set at typ gave at most 0.545 dB of ripple and 1.14 mV of
    offset sigma in the same ``make signoff`` run as the table above. The

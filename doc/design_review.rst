@@ -340,8 +340,8 @@ with that stage named.
        integration each stopped in other samples), and a bias check that
        fails when the transient stopped early or a measure is missing.
      - dc bench; ``make offset-samples`` ran all 100 samples, sigma
-       1.312 mV with the enable in place (1.048 mV before it,
-       doc/offset_samples.rst)
+       1.273 mV with the supply-rejection changes in place (1.312 mV with
+       the enable, 1.048 mV before it, doc/offset_samples.rst)
    * - R32
      - The op-amp mirror (L = 12 um) and the bias pull-up (100/0.3 um) lie
        outside the HV models' L range.

@@ -15,13 +15,13 @@ outside CI. It is written by ``benches/dc_samples.py``, and a new run replaces i
    * - Samples with an offset
      - 100 of 100
    * - Offset sigma
-     - 1.312 mV
+     - 1.273 mV
    * - Offset mean
-     - -0.072 mV
+     - 0.084 mV
    * - Smallest and largest offset
-     - -3.278 and 3.038 mV
+     - -3.557 and 3.238 mV
    * - Offset sigma in signoff's own row
-     - 1.312 mV
+     - 1.273 mV
 
 Failed samples
 --------------
@@ -33,5 +33,5 @@ Run
 
 The figures come from ``signoff sim signoff/venquad.toml dc --corner typ --samples 100 -j 3 --out build/dc_samples``
 at typ (tt, 3.3 V, 27 C), with section_hiq extracted from its layout and the other blocks on their schematics.
-The bench is ``benches/dc.sp`` of commit b25379e in a tree at commit 02bb14c. Sample N is drawn with ``.option seed=N``, as in CI,
-and the run took 17 minutes on three cores.
+The bench is ``benches/dc.sp`` of commit b25379e in a tree at commit 5e90e6c. Sample N is drawn with ``.option seed=N``, as in CI,
+and the run took 16 minutes on three cores.
