@@ -122,6 +122,10 @@ meas tran trim_in_dip find pins_t at=$&dip_mid
 * highest filter node, vref + 0.8 V.
 let vref_before = -1
 meas tran vref_before find v(vref) at=$&drop_at
+if vref_before < 0
+  echo "error: no vref level before the dip"
+  quit 1
+end
 if sw_in_dip < vref_before + 0.8 | trim_in_dip > 0.1
   echo "error: vdd_sw did not hold or the trim pins did not fall in the dip (vdd_sw $&sw_in_dip V, pins $&trim_in_dip V)"
   quit 1

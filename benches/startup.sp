@@ -93,7 +93,9 @@ meas tran ia_20 find ia at=$&op1.en_20
 meas tran ib_20 find ib at=$&op1.en_20
 meas tran ia_end find ia at=$&op1.en_end
 meas tran ib_end find ib at=$&op1.en_end
-if ia_off < 0 | ia_20 < 0 | ib_20 < 0 | ia_end < 0 | ib_end < 0
+* the disabled current can read a few picoamperes of either sign, so only the -1 A
+* placeholder marks it missing
+if ia_off < -0.5 | ia_20 < 0 | ib_20 < 0 | ia_end < 0 | ib_end < 0
   echo "error: an en-start current is missing"
   quit 1
 end

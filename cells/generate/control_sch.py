@@ -75,15 +75,18 @@ for k in range(units):
     label(x + 40, y + 50, nodes[k + 1], 2)
 y = top + 100 * units + 200
 lines.append(f"T {{MOS capacitor, 5400 um2 of gate, 24 pF at typ, gate on vdd_sw and inverted there}} {x - 100} {y - 200} 0 0 0.2 0.2 {{}}")
-count["M"] += 1
-lines.append(f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {x} {y} 0 0 {{name=M{count['M']} l=10u w=60u ng=6 m=9 model=sg13_hv_nmos spiceprefix=X}}")
-lines.append(f"N {x - 20} {y} {x - 50} {y} {{lab=vdd_sw}}")
-label(x - 50, y, "vdd_sw")
-for dx, dy, end, rot in ((20, -30, -60, 3), (20, 30, 60, 1)):
-    lines.append(f"N {x + dx} {y + dy} {x + dx} {y + end} {{lab=vss}}")
-    label(x + dx, y + end, "vss", rot)
-lines.append(f"N {x + 20} {y} {x + 50} {y} {{lab=vss}}")
-label(x + 50, y, "vss", 2)
+# nine devices of 60/10 um, each drawn as its own instance
+for k in range(9):
+    cx = x + 200 * k
+    count["M"] += 1
+    lines.append(f"C {{sg13g2_pr/sg13_hv_nmos.sym}} {cx} {y} 0 0 {{name=M{count['M']} l=10u w=60u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}}")
+    lines.append(f"N {cx - 20} {y} {cx - 50} {y} {{lab=vdd_sw}}")
+    label(cx - 50, y, "vdd_sw")
+    for dx, dy, end, rot in ((20, -30, -60, 3), (20, 30, 60, 1)):
+        lines.append(f"N {cx + dx} {y + dy} {cx + dx} {y + end} {{lab=vss}}")
+        label(cx + dx, y + end, "vss", rot)
+    lines.append(f"N {cx + 20} {y} {cx + 50} {y} {{lab=vss}}")
+    label(cx + 50, y, "vss", 2)
 
 lines_out = "\n".join(lines) + "\n"
 
