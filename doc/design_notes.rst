@@ -466,32 +466,39 @@ vdd_sw's RC and the leakage across it
    after the ramp).
 
 Ideal vdd_sw made the rejection worse
-   With the RC in place and today's bias, psrr_band read -51.0 dB at fast,
-   1 dB inside its limit. Forcing vdd_sw quiet in a copy of that run (a 1 F
+   With the RC and the starved trim inverters in place and the bias as it
+   was (the tree of c4f7086), psrr_band read -50.8 dB at fast on the
+   schematic (``signoff sim signoff/venquad.toml psrr --corner fast
+   --schematic``), 0.8 dB inside its limit. Forcing vdd_sw quiet in a copy
+   of that run's deck (a 1 F
    capacitor in place of the MOS capacitor) gave -47.5 dB, and forcing the
    ib lines to follow vdd gave -65.2 dB. So the bias was the larger term and
    vdd_sw's residue partly cancelled it. A quiet gate on the two sinks gave
    -57.6 dB and cascoded sinks -54.6 dB, which put the rest in the bias core.
    Raising the core's and the sinks' channels from 4 to 10 um at the same
    W/L (M3, M4 20/10 um, M1 10/10 um, M2 40/10 um, M5, M6 10/10 um) gave
-   -56.5 dB, with the supply current at 223.5 uA against 230.4 and the
-   op-amp's GBW at slow 8.53 MHz. At typ, slow and fast psrr_band reads
+   -56.5 dB in the same kind of copy, and then in the bias itself (the psrr,
+   dc and opamp_ac benches on the schematic) the supply current reads
+   223.5 uA against 230.4 and the op-amp's GBW at slow 8.53 MHz. At typ, slow and fast psrr_band reads
    -60.8, -65.4 and -56.5 dB and psrr_high -55.4, -55.7 and -54.9 dB on the
    schematic of 2c8c598.
 
 Brown-out drained vdd_sw
    The brownout bench now dips 2 ms after the ramp, when vdd_sw has settled,
    and checks that vdd_sw stays above vref + 0.8 V, the highest filter node,
-   so the switches' n-wells stay reverse biased. At first vdd_sw fell from
-   3.6 to 1.72 V at fast during the 1 us fall of vdd. While a high trim pin
+   so the switches' n-wells stay reverse biased. In the first runs of that
+   bench (schematic, ``signoff sim signoff/venquad.toml brownout --corner
+   fast --schematic``) vdd_sw fell from 3.6 to 1.72 V at fast during the
+   1 us fall of vdd. While a high trim pin
    falls with vdd it passes mid-rail, and each inverter pair on vdd_sw
    conducts from vdd_sw to vss in turn (the first stage directly, the second
    while the first's output slews). Starving only the first stage (10 um
    channels) left 2.53 V, and starving both stages (1/10 um PMOS,
    0.5/10 um NMOS) leaves 3.26 V at fast and 2.90 V at slow. The starved
    stages still switch in about 1 us into the 0.3 to 0.5 pF of a t or tb
-   line, and the brown-out recovery reads 340.8, 336.8 and 369.3 us at typ,
-   slow and fast. In a slower supply collapse vdd_sw still follows vdd down,
+   line. In ``.ci/run`` on 695557c, with section_hiq extracted, vdd_sw
+   holds 3.10, 2.90 and 3.26 V in the dip at typ, slow and fast, and the
+   brown-out recovery reads 342.5, 338.4 and 371.1 us. In a slower supply collapse vdd_sw still follows vdd down,
    and it then recovers with its own time constant.
 
 Function step before vdd_sw settled
