@@ -505,7 +505,8 @@ Function step before vdd_sw settled
    The function bench stepped its input 600 us after the ramp, 2.3 of
    vdd_sw's time constants at slow, while vdd_sw was still 10 % low. The
    step now comes at 2 ms, and the bench fails unless vdd_sw moved less
-   than 1 mV in the 100 us before it (0.70 mV at slow).
+   than 1 mV in the 100 us before it (0.75 mV at slow in ``.ci/run`` on
+   695557c).
 
 Start-up bench stalled at slow
    After the bias change the startup bench at slow stopped 0.41 us into its
@@ -538,7 +539,8 @@ trim_q_move at fast
    single-pole model of the section moves it by 0.03 %. Trim segments 3 %
    longer in R1 and R2 and 3 % shorter in R3 turn Q up with the code at the
    same f0 and gain, and the row now reads 0.349, 0.318 and 0.388 % at typ,
-   slow and fast, set by section B's bit 3 (doc/attempts/).
+   slow and fast on the schematic and 0.332, 0.304 and 0.366 % in
+   ``.ci/run`` on 695557c, set by section B's bit 3 (doc/attempts/).
 
 Two PCell loads at once
    In the CI run of c8d749f the dropped_vref_diode fault's build failed
