@@ -17,7 +17,8 @@ Vin in_source 0 pwl(0 0 {ramp} {vdd/2})
 Rin in_source vin 1k
 
 * The dip comes after vdd_sw has settled, more than seven of its time constants after
-* the ramp at every corner (259 us at slow), as a brown-out in service does.
+* the ramp at every corner (277 us at slow in the shutdown bench), as a brown-out in
+* service does.
 
 * The code comes from the trim search of this run's process and passives at 27 C
 * and 3.3 V, which benches/trimmed.py runs before it sets code and runs this deck.

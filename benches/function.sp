@@ -5,7 +5,7 @@ Venquad from power-up: a 1 V input step from vref - 0.5 V to vref + 0.5 V
 .csparam step_at={step_at}
 .csparam stop_at={stop}
 * The step comes after vdd_sw has settled: the switches' supply charges through its
-* RC with a time constant of 185 us at typ and 259 us at slow, so 2 ms is more than
+* RC with a time constant of 197 us at typ and 277 us at slow (shutdown bench), so 2 ms is more than
 * seven of them at every corner, and the bench checks it before the step.
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Vss vss 0 0

@@ -23,7 +23,7 @@ Cload vout vss 5p
 * constants up to about 490 us at typ and 585 us at slow, and their junctions to vdd
 * carry the drift as supply current (11 pA at 0.5 ms at typ, against 6 pA of leakage).
 * vdd_sw's capacitor charges through its resistor too, 430 nA at first and falling with
-* the RC's time constant (185 us at typ, 259 us at slow). So the current is read from
+* the RC's time constant (197 us at typ, 277 us at slow, as measured here). So the current is read from
 * 4.9 to 5.0 ms, more than eight of the node time constants after the ramp, and a read
 * at 2.4 to 2.5 ms must agree with it. The bench measures the vdd_sw time constant of
 * its own run, from the gap vdd - vdd_sw falling from vdd/e to vdd/e^3, and fails if

@@ -213,7 +213,7 @@ C {devices/lab_pin.sym} 420 1960 1 0 {name=l59 lab=vss}
 N 420 1900 450 1900 {lab=vss}
 C {devices/lab_pin.sym} 450 1900 2 0 {name=l60 lab=vss}
 T {vdd_sw filter: 14 rhigh units of 0.5 x 170 um, 551 kohm each at typ, 7.7 Mohm} 800 -420 0 0 0.3 0.3 {}
-T {corner at or under 1.6 kHz at bcs rhigh, 105 C, ss MOS; 185 us at typ, 259 us at slow} 800 -390 0 0 0.2 0.2 {}
+T {corner at or under 1.6 kHz at bcs rhigh, 105 C, ss MOS; R C 185 us at typ, 259 us at slow} 800 -390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 900 -300 0 0 {name=R1 w=0.5e-6 l=170e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 N 900 -330 900 -350 {lab=vdd}
 C {devices/lab_pin.sym} 900 -350 3 0 {name=l61 lab=vdd}

@@ -60,7 +60,7 @@ inverter(400, 1800, "enb", "en_on", "1u", "2u")
 units = 14
 x, top = 900, -300
 lines.append(f"T {{vdd_sw filter: {units} rhigh units of 0.5 x 170 um, 551 kohm each at typ, 7.7 Mohm}} {x - 100} {top - 120} 0 0 0.3 0.3 {{}}")
-lines.append(f"T {{corner at or under 1.6 kHz at bcs rhigh, 105 C, ss MOS; 185 us at typ, 259 us at slow}} {x - 100} {top - 90} 0 0 0.2 0.2 {{}}")
+lines.append(f"T {{corner at or under 1.6 kHz at bcs rhigh, 105 C, ss MOS; R C 185 us at typ, 259 us at slow}} {x - 100} {top - 90} 0 0 0.2 0.2 {{}}")
 nodes = ["vdd"] + [f"r{k}" for k in range(1, units)] + ["vdd_sw"]
 for k in range(units):
     y = top + 100 * k

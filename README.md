@@ -42,7 +42,7 @@ OpenROAD flow.
 
 Regulator ripple on vdd must not reach vout - vref, which the ADC samples. The
 control block makes vdd_sw from vdd through 7.7 Mohm of rhigh into 24 pF of
-MOS gate (a 195 us time constant at typ, 128 us at fast), and vdd_sw supplies
+MOS gate (a 197 us time constant at typ, 128 us at fast), and vdd_sw supplies
 the trim inverters and every switch's n-well, which couple into x. Each
 op-amp has 2 pF from its ib line to vdd, and the bias's core and sinks use
 10 um channels, so the ib lines follow vdd. vref must be quiet against vss,
