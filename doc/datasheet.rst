@@ -152,11 +152,15 @@ Power-down
    run as the table above.
 
 Trim procedure
-   Each part is trimmed once, at 27 C and 3.3 V. The edge falls by about
-   3.4 % a code, so the code whose edge lies nearest 20.06 kHz is found by
-   bisection over the 16 codes (or by measuring the gain at 20 kHz, which
-   falls monotonically with the code) and stored in the chip's fuses or
-   registers that drive trim3..trim0. The corners picked codes 1, 6 and 13 at
+   Each part is trimmed once, at 27 C and 3.3 V. Each trimmed resistor is
+   close to R (23 + code) / 29.5, R being its design value, so the edge
+   falls as the code rises: by about 3.4 % a code on average, more at low
+   codes and less at high codes. The code whose edge lies nearest 20.06 kHz
+   is found by bisection on the measured edge over the 16 codes and stored
+   in the chip's fuses or registers that drive trim3..trim0. A search on
+   the gain at 20 kHz does not work: for every code whose edge lies above
+   20 kHz, 20 kHz is inside the passband, where that gain follows the
+   0.5 dB ripple rather than the code. The corners picked codes 1, 6 and 13 at
    slow, typ and fast, so the range leaves at least one code spare at each
    end. Across 10,000 model draws of mismatch at each corner the chosen
    codes stayed within 6 to 7 at typ, 1 at slow and 13 at fast
